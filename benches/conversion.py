@@ -1,0 +1,102 @@
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, names):
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = []
+            for number, line in enumerate(handle, start=2):
+                if not line.strip():
+                    continue
+                try:
+                    rows.append([float(field) for field in line.split()])
+                except ValueError:
+                    raise MeasureError("%s line %d is not numeric: %s" % (path, number, line.strip()[:60]))
+    except OSError as error:
+        raise MeasureError("cannot read %s: %s" % (path, error))
+
+    if not rows:
+        raise MeasureError("%s holds no data" % path)
+    width = {len(row) for row in rows}
+    if len(width) != 1 or width.pop() != len(header):
+        raise MeasureError("%s has rows that do not match its header" % path)
+
+    data = np.array(rows)
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    table = {}
+    for name in names:
+        if name.lower() not in columns:
+            raise MeasureError("%s has no column %s" % (path, name))
+        table[name] = columns[name.lower()]
+    if np.any(np.diff(table[names[0]]) < 0):
+        raise MeasureError("%s: time is not monotonic" % path)
+    return table
+
+
+def crossings(time, value, level, rising=True):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("crossings need two equal vectors of two or more points")
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def codes_at(time, bits, instants, vdd):
+    """Binary code from bit waveforms (LSB first), sampled at each instant."""
+    if len(instants) == 0:
+        raise MeasureError("no sampling instants")
+    code = np.zeros(len(instants), dtype=int)
+    for weight, bit in enumerate(bits):
+        level = np.interp(instants, time, bit)
+        unclear = (level > 0.3 * vdd) & (level < 0.7 * vdd)
+        if np.any(unclear):
+            where = np.asarray(instants)[unclear][0]
+            raise MeasureError("bit %d is mid-rail (%.3f V) at %.4g s" % (weight, level[unclear][0], where))
+        code += (level > 0.5 * vdd).astype(int) << weight
+    return code
+
+
+def output_fs(codes, levels=16):
+    """Quantizer level of each code in full-scale units, (2n - 15)/16 for 16 levels."""
+    codes = np.asarray(codes)
+    if codes.size == 0:
+        raise MeasureError("no codes to average")
+    if codes.min() < 0 or codes.max() > levels - 1:
+        raise MeasureError("code outside 0 to %d" % (levels - 1))
+    return (2.0 * codes - (levels - 1)) / levels
+
+
+def tracking_error_pct(codes, vin_fs):
+    return 100.0 * abs(float(np.mean(output_fs(codes))) - vin_fs)
+
+
+def cycles_between(clock_edges, start, end):
+    """Rising clock edges after start up to and including end."""
+    if end < start:
+        raise MeasureError("end %.4g s is before start %.4g s" % (end, start))
+    edges = np.asarray(clock_edges)
+    return int(np.count_nonzero((edges > start) & (edges <= end)))
+
+
+def average_power_mw(time, current, vdd, start, end):
+    """Mean power drawn from a supply whose source current is negative when it delivers."""
+    time = np.asarray(time, dtype=float)
+    if start < time[0] or end > time[-1] or end <= start:
+        raise MeasureError("power window %.4g to %.4g s is outside the record" % (start, end))
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    drawn = -np.interp(grid, time, current)
+    drawn[1:-1] = -np.asarray(current, dtype=float)[inside]
+    return 1e3 * vdd * float(np.trapezoid(drawn, grid)) / (end - start)

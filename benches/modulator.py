@@ -1,0 +1,167 @@
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import conversion as cv
+
+PERIOD = 100e-9
+RAMP = 200e-9
+RELEASE = 0.5e-6
+CAL_ALLOWANCE = 30
+SETTLE_CYCLES = 16
+WINDOW_CYCLES = 128
+VCM = 0.9
+VREFP = 1.4
+VREFN = 0.4
+FULL_SCALE = 1.0
+LEVELS = 16
+
+LEVELS_SPICE = ["integ1", "integ2", "quantizer", "gemsig"]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None or value == "":
+        sys.exit("modulator: %s is not set; run this bench through signoff" % name)
+    return value
+
+
+def vector(prefix, count):
+    return " ".join("%s%d" % (prefix, index) for index in range(count))
+
+
+def deck(header, netlist, root, vdd, vin_fs, stop):
+    vin = vin_fs * FULL_SCALE
+    levels = "\n".join(".include %s/spice/%s.spice" % (root, name) for name in LEVELS_SPICE)
+    trim = vector("trim", 75)
+    cmp = vector("cmp", 15)
+    dout = vector("dout", 4)
+    return f"""* gemsig modulator from power-up
+.include {header}
+.include {netlist}
+{levels}
+
+* supply and references
+vsupply vdd_source 0 pwl(0 0 {RAMP} {vdd})
+rsupply vdd_source vpwr 0.5
+vrefp refp_source 0 pwl(0 0 {RAMP} {VREFP})
+rrefp refp_source refp 5
+crefp refp 0 1n
+vrefn refn_source 0 pwl(0 0 {RAMP} {VREFN})
+rrefn refn_source refn 5
+crefn refn 0 1n
+vcm cm_source 0 pwl(0 0 {RAMP} {VCM})
+rcm cm_source cm 5
+ccm cm 0 1n
+ibias 0 ibias_node dc 10u
+ribias ibias_node 0 10meg
+
+* input, clock and reset
+vinp inp_source 0 pwl(0 0 {RAMP} {VCM + vin / 2})
+rinp inp_source inp 50
+vinn inn_source 0 pwl(0 0 {RAMP} {VCM - vin / 2})
+rinn inn_source inn 50
+vclock clock_source 0 pulse(0 {vdd} {RAMP + 5e-9} 0.5n 0.5n {PERIOD / 2 - 0.5e-9} {PERIOD})
+rclock clock_source clk 50
+vreset reset_source 0 pwl(0 0 {RELEASE} 0 {RELEASE + 0.5e-9} {vdd})
+
+* calibration logic
+abridge_in [clk reset_source {cmp}] [d_clk d_rst_n {vector("d_cmp", 15)}] to_digital
+* one threshold, so a clock edge never passes through an unknown state that the logic would take as a second edge
+.model to_digital adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd})
+actrl [d_clk d_rst_n {vector("d_cmp", 15)}] [{vector("d_trim", 75)} d_cal d_cal_done {vector("d_dout", 4)}] controller
+.model controller d_cosim simulation="ivlng" sim_args=["gemsig_ctrl.vvp"]
+abridge_out [{vector("d_trim", 75)} d_cal d_cal_done {vector("d_dout", 4)}] [{trim} cal cal_done {dout}] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
+
+xdut vpwr 0 inp inn refp refn cm ibias_node clk cal {trim} {cmp} gemsig
+
+* loose charge tolerance, checked against the defaults in doc/cpu_time.rst
+.option klu reltol=3e-3 chgtol=1e-13
+.tran 2n {stop} uic
+.control
+set num_threads=1
+save v(clk) v(cal) v(cal_done) {" ".join("v(%s)" % name for name in dout.split())} i(vsupply)
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata modulator.txt v(clk) v(cal) v(cal_done) {" ".join("v(%s)" % name for name in dout.split())} i(vsupply)
+quit
+.endc
+.end
+"""
+
+
+def measure(table, vdd, vin_fs):
+    time = table["time"]
+    clock_edges = cv.crossings(time, table["v(clk)"], vdd / 2, rising=True)
+
+    cal_falls = cv.crossings(time, table["v(cal)"], vdd / 2, rising=False)
+    cal_falls = cal_falls[cal_falls > RELEASE]
+    if cal_falls.size == 0:
+        raise cv.MeasureError("CAL never fell after reset release, so calibration did not complete")
+    cal_cycles = cv.cycles_between(clock_edges, RELEASE, cal_falls[0])
+
+    done = cv.crossings(time, table["v(cal_done)"], vdd / 2, rising=True)
+    done = done[done > RELEASE]
+    if done.size == 0:
+        raise cv.MeasureError("cal_done never rose")
+    after = clock_edges[clock_edges > done[0]]
+    window = after[SETTLE_CYCLES:SETTLE_CYCLES + WINDOW_CYCLES]
+    if window.size < WINDOW_CYCLES:
+        raise cv.MeasureError("the record holds %d of %d averaging cycles" % (window.size, WINDOW_CYCLES))
+
+    bits = [table["v(dout%d)" % bit] for bit in range(4)]
+    codes = cv.codes_at(time, bits, window + PERIOD / 2, vdd)
+    power = cv.average_power_mw(time, table["i(vsupply)"], vdd, window[0], window[-1] + PERIOD)
+    return {
+        "track_error_pct": cv.tracking_error_pct(codes, vin_fs),
+        "cal_cycles": cal_cycles,
+        "power_mw": power,
+        "mean_code": float(codes.mean()),
+        "mean_output_fs": float(cv.output_fs(codes, LEVELS).mean()),
+    }
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = environment("SIGNOFF_DIR")
+    vdd = float(environment("SIGNOFF_VDD"))
+    vin_fs = float(environment("SIGNOFF_VIN_FS"))
+    root = os.getcwd()
+
+    vvp = os.path.join(root, "build", "cosim", "gemsig_ctrl.vvp")
+    if not os.path.isfile(vvp):
+        sys.exit("modulator: %s is missing; run make cosim" % vvp)
+    link = os.path.join(folder, "gemsig_ctrl.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(vvp, link)
+
+    stop = RELEASE + (CAL_ALLOWANCE + SETTLE_CYCLES + WINDOW_CYCLES + 2) * PERIOD
+    path = os.path.join(folder, "modulator.sp")
+    with open(path, "w") as handle:
+        handle.write(deck(header, netlist, root, vdd, vin_fs, stop))
+
+    run = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "ngspice.log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        sys.exit("modulator: ngspice failed (exit %d), see ngspice.log" % run.returncode)
+
+    names = ["time", "v(clk)", "v(cal)", "v(cal_done)"] + ["v(dout%d)" % bit for bit in range(4)] + ["i(vsupply)"]
+    try:
+        table = cv.read_table(os.path.join(folder, "modulator.txt"), names)
+        figures = measure(table, vdd, vin_fs)
+    except cv.MeasureError as error:
+        sys.exit("modulator: %s" % error)
+
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -20 {}
+B 5 97.5 -2.5 102.5 2.5 {name=a dir=inout}
+L 7 80 0 100 0 {}
+T {a} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=b dir=inout}
+L 7 80 20 100 20 {}
+T {b} 75 14 0 1 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=en dir=in}
+L 7 -100 0 -80 0 {}
+T {en} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=enb dir=in}
+L 7 -100 20 -80 20 {}
+T {enb} -75 14 0 0 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=vdd dir=inout}
+L 7 80 40 100 40 {}
+T {vdd} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=vss dir=inout}
+L 7 80 60 100 60 {}
+T {vss} 75 54 0 1 0.2 0.2 {}
+T {@symname} -40 -40 0 0 0.25 0.25 {}
+T {@name} -40 85 0 0 0.25 0.25 {}
