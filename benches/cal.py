@@ -23,19 +23,17 @@ ADDER_CAP_SIDE_UM = 31
 
 # the probe centres its bisection on each tap pair, low-pass filtered in the
 # bench because the taps jump when the comparators reset and fire
-NOMINAL_GAIN = 0.235
-NOMINAL_STEP = (VREFP - VREFN) / 8 * NOMINAL_GAIN
 THRESHOLD_FILTER = 100e-9
-PROBE_STEP = 1e-3
-PROBE_BITS = 4
-PROBE_SETTLE_CYCLES = 5
+PROBE_STEP = 2e-3
+PROBE_BITS = 5
+PROBE_SETTLE_CYCLES = 3
 
 SETTLE_CYCLES = 3
-UNTRIMMED_SPAN = 36e-3
-UNTRIMMED_STEP = 4e-3
+UNTRIMMED_SPAN = 48e-3
+UNTRIMMED_STEP = 6e-3
 SEARCH_CYCLES = 22
 CAL_CYCLE_LIMIT = 64
-TAIL_CYCLES = 2
+TAIL_CYCLES = 1
 
 SOURCES = ["rtl/gemsig_ctrl.sv", "rtl/gemsig_ctrl_cosim.sv", "benches/cal_probe.sv"]
 VVP = "build/cosim/cal_bench.vvp"
@@ -50,10 +48,6 @@ def environment(name):
 
 def edge(cycle):
     return FIRST_EDGE + cycle * PERIOD
-
-
-def nominal_threshold(k):
-    return (k - (COMPARATORS - 1) / 2) * NOMINAL_STEP
 
 
 def schedule():
@@ -185,6 +179,7 @@ wrdata cal.txt {" ".join(waves)}
 let last = length(time) - 1
 {finals}
 wrdata trim.txt {" ".join("final_" + n for n in trim)}
+rusage time
 quit
 .endc
 .end
@@ -206,11 +201,7 @@ def stage_logic(root, folder):
     os.symlink(vvp, link)
 
 
-def check_log(text):
-    # a d_cosim that cannot load its image only warns and leaves its outputs at zero
-    for line in text.splitlines():
-        if "co-simulator" in line or "Unable to open" in line:
-            raise cv.MeasureError("the logic did not load: %s" % line.strip())
+check_log = cv.check_cosim_log
 
 
 def read_codes(path, vdd):
@@ -275,6 +266,7 @@ def measure(folder, vdd, plan):
 
     trimmed = []
     thresholds = []
+    missed = []
     for k in range(COMPARATORS):
         mine = instants[probing & (selected == k)]
         if mine.size != PROBE_BITS:
@@ -284,8 +276,21 @@ def measure(folder, vdd, plan):
         tap_low = offsets.sample(time, table["v(xq.tap%d)" % (COMPARATORS - 1 - k)], before)
         threshold = float(np.mean(tap_high - tap_low))
         decided = offsets.decisions(time, table["v(q%d)" % k], mine + 0.4 * PERIOD, vdd, "q%d" % k)
-        trimmed.append(trip_point(offsets.sample(time, differential, before), decided, k) - threshold)
         thresholds.append(threshold)
+        try:
+            trimmed.append(trip_point(offsets.sample(time, differential, before), decided, k) - threshold)
+        except cv.MeasureError as error:
+            trimmed.append(float("nan"))
+            missed.append(str(error))
+
+    # keep what was measured before failing, for the record
+    if missed:
+        with open(os.path.join(folder, "offsets.txt"), "w") as handle:
+            handle.write("comparator threshold_mv trimmed_mv\n")
+            for k in range(COMPARATORS):
+                handle.write("%d %.3f %.3f\n" % (k, 1e3 * thresholds[k], 1e3 * trimmed[k]))
+            handle.write("\n".join(missed) + "\n")
+        raise cv.MeasureError("%d comparators out of the probe's reach after trim; %s" % (len(missed), missed[0]))
     trimmed = np.array(trimmed)
 
     gain = offsets.adder_gain(1e3 * np.array(thresholds))

@@ -1,13 +1,13 @@
 `timescale 1ns / 1ps
 
 // Bench instrument of the cal bench, not part of the design. Once CAL has
-// fallen it bisects the trip point of each comparator in turn: it offers the
-// quantizer an input of (code - 2^(Bits-1)) steps from the comparator's nominal
-// threshold, reads that comparator's decision on the next clock edge, and
-// clears the bit under test when the decision is 1.
+// fallen it bisects the trip point of each comparator in turn: the bench
+// offers the quantizer an input of (code - 2^(Bits-1)) steps from that
+// comparator's threshold, the probe reads the decision on the next clock edge
+// and clears the bit under test when it is 1.
 module cal_probe #(
-  parameter int Bits = 4,
-  parameter int SettleCycles = 5
+  parameter int Bits = 5,
+  parameter int SettleCycles = 3
 ) (
   input  logic            clk,
   input  logic            rst_n,
@@ -54,18 +54,18 @@ module cal_probe #(
 endmodule
 
 // d_cosim top of the cal bench: the design's own wrapper, with the probe's
-// active, index0 to index3 and code0 to code3 as a fourth output port
+// active, index0 to index3 and code0 to code4 as a fourth output port
 module cal_bench_cosim (
   input  logic [0:16] inputs,
   output logic [0:31] outputs_0,
   output logic [0:31] outputs_1,
   output logic [0:16] outputs_2,
-  output logic [0:8]  outputs_3
+  output logic [0:9]  outputs_3
 );
 
   logic        active;
   logic [3:0]  index;
-  logic [3:0]  code;
+  logic [4:0]  code;
   logic [14:0] cmp;
 
   for (genvar k = 0; k < 15; k++) begin : comparator
@@ -91,6 +91,6 @@ module cal_bench_cosim (
   );
 
   assign outputs_3 = {active, index[0], index[1], index[2], index[3],
-                      code[0], code[1], code[2], code[3]};
+                      code[0], code[1], code[2], code[3], code[4]};
 
 endmodule

@@ -100,3 +100,10 @@ def average_power_mw(time, current, vdd, start, end):
     drawn = -np.interp(grid, time, current)
     drawn[1:-1] = -np.asarray(current, dtype=float)[inside]
     return 1e3 * vdd * float(np.trapezoid(drawn, grid)) / (end - start)
+
+
+def check_cosim_log(text):
+    # a d_cosim that cannot load its image only warns and leaves its outputs at zero
+    for line in text.splitlines():
+        if "co-simulator" in line or "Unable to open" in line:
+            raise MeasureError("the logic did not load: %s" % line.strip())

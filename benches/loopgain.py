@@ -1,10 +1,8 @@
-"""Loop gain and phase margin of the integrators from the ota bench.
+"""Loop gain of the integrators from the ota bench.
 
-The deck breaks every loop with a series voltage source and a shunt current
-source at the same point and runs one AC analysis with the voltage sources on
-and one with the current sources on. The return ratio follows from the two
-runs (Middlebrook's double injection, in the form given by Tian et al.), so
-the loading of the break point needs no replica.
+Each loop is broken by a series voltage source and a shunt current source at one point, and the
+deck runs one AC analysis with each. The two ratios combine into the return ratio (Tian's form of
+Middlebrook's double injection), so the loading of the break point needs no replica.
 """
 import math
 import os

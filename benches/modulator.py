@@ -77,8 +77,8 @@ abridge_out [{vector("d_trim", 75)} d_cal d_cal_done {vector("d_dout", 4)}] [{tr
 
 xdut vpwr 0 inp inn refp refn cm ibias_node clk cal {trim} {cmp} gemsig
 
-* loose charge tolerance, checked against the defaults in doc/cpu_time.rst
-.option klu reltol=3e-3 chgtol=1e-13
+* xspice devices drop trtol to 1 unless told otherwise, which doubles the run
+.option klu xtrtol=7
 .tran 2n {stop} uic
 .control
 set num_threads=1
@@ -151,6 +151,11 @@ def main():
         handle.write(run.stdout + run.stderr)
     if run.returncode != 0:
         sys.exit("modulator: ngspice failed (exit %d), see ngspice.log" % run.returncode)
+
+    try:
+        cv.check_cosim_log(run.stdout + run.stderr)
+    except cv.MeasureError as error:
+        sys.exit("modulator: %s" % error)
 
     names = ["time", "v(clk)", "v(cal)", "v(cal_done)"] + ["v(dout%d)" % bit for bit in range(4)] + ["i(vsupply)"]
     try:

@@ -40,16 +40,31 @@ ltp vcm tp 1e10
 ltn vcm tn 1e10
 .ends adderload
 
+* c_s2 of the second integrator seen by x1, its summing node taken as vcm
+.subckt sampleload inp inn vcm p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
+xbip inp botp p1d p1db vdd vss tgate
+xbin inn botn p1d p1db vdd vss tgate
+xbvp vcm botp p2d p2db vdd vss tgate
+xbvn vcm botn p2d p2db vdd vss tgate
+xcsp topp botp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=4
+xcsn topn botn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=4
+xtvp topp vcm p1 p1b vdd vss tgate m=2
+xtvn topn vcm p1 p1b vdd vss tgate m=2
+xtsp topp vcm p2 p2b vdd vss tgate m=6
+xtsn topn vcm p2 p2b vdd vss tgate m=6
+.ends sampleload
+
 * dc state of the switched-capacitor nodes, open above 10 kHz
-.subckt cmservo outp outn cmc cmo vcm sump sumn
-* referred to a fixed level and clamped, so that no dc solution can turn on a cmfb switch
-esrv srv 0 vol='min(max(0.75 + 10*((v(outp)+v(outn))/2 - v(vcm)), 0.4), 1.1)'
-lsrv srv cmc 1e10
-vref ref 0 0.75
-lcmo ref cmo 1e10
+* outputs, summing nodes and the cm control are held at their nominal levels by inductors, so
+* the operating point needs no high-gain servo, which made newton fail at some corners
+.subckt dcpin outp outn cmc cmo vcm vbn sump sumn
+lop vcm outp 1e10
+lon vcm outn 1e10
+lcmc vbn cmc 1e10
+lcmo vbn cmo 1e10
 lsp vcm sump 1e10
 lsn vcm sumn 1e10
-.ends cmservo
+.ends dcpin
 
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
@@ -60,10 +75,9 @@ rclk_i1p1 ck_i1p1 clk_i1p1 1k
 xclk_i1p1 clk_i1p1 cal p1_i1p1 p1b_i1p1 p1d_i1p1 p1db_i1p1 p2_i1p1 p2b_i1p1 p2d_i1p1 p2db_i1p1 pa_i1p1 pab_i1p1 lat_i1p1 calo_i1p1 calob_i1p1 vdd 0 clkgen
 xi1_i1p1 vinp vinn vrefp vrefn vcm vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
 + sump_i1p1 sumn_i1p1 fbp_i1p1 fbn_i1p1 x1p_i1p1 x1n_i1p1 cmo_i1p1 cmc_i1p1 0 vdd p1_i1p1 p1b_i1p1 p1d_i1p1 p1db_i1p1 p2_i1p1 p2b_i1p1 p2d_i1p1 p2db_i1p1 vbn vbp vbnc vbpc vdd 0 integ1
-xi2_i1p1 x1p_i1p1 x1n_i1p1 s2p_i1p1 s2n_i1p1 s2p_i1p1 s2n_i1p1 x2p_i1p1 x2n_i1p1 vcm cm2_i1p1 cm2_i1p1 0 vdd p1_i1p1 p1b_i1p1 p1d_i1p1 p1db_i1p1 p2_i1p1 p2b_i1p1 p2d_i1p1 p2db_i1p1 vbn vbp vbnc vbpc vdd 0 integ2
-xdc2_i1p1 x2p_i1p1 x2n_i1p1 cm2_i1p1 spare2_i1p1 vcm s2p_i1p1 s2n_i1p1 cmservo
-xad_i1p1 x1p_i1p1 x1n_i1p1 x2p_i1p1 x2n_i1p1 vcm vcm vcm pa_i1p1 pab_i1p1 p2_i1p1 p2b_i1p1 vdd 0 adderload
-xdc_i1p1 x1p_i1p1 x1n_i1p1 cmc_i1p1 cmo_i1p1 vcm sump_i1p1 sumn_i1p1 cmservo
+xs2_i1p1 x1p_i1p1 x1n_i1p1 vcm p1_i1p1 p1b_i1p1 p1d_i1p1 p1db_i1p1 p2_i1p1 p2b_i1p1 p2d_i1p1 p2db_i1p1 vdd 0 sampleload
+xad_i1p1 x1p_i1p1 x1n_i1p1 vcm vcm vcm vcm vcm pa_i1p1 pab_i1p1 p2_i1p1 p2b_i1p1 vdd 0 adderload
+xdc_i1p1 x1p_i1p1 x1n_i1p1 cmc_i1p1 cmo_i1p1 vcm vbn sump_i1p1 sumn_i1p1 dcpin
 vtp_i1p1 sump_i1p1 fbp_i1p1 dc 0 ac 1
 vtn_i1p1 sumn_i1p1 fbn_i1p1 dc 0 ac 1 180
 itp_i1p1 0 sump_i1p1 dc 0 ac 0
@@ -78,10 +92,9 @@ rclk_i1p2 ck_i1p2 clk_i1p2 1k
 xclk_i1p2 clk_i1p2 cal p1_i1p2 p1b_i1p2 p1d_i1p2 p1db_i1p2 p2_i1p2 p2b_i1p2 p2d_i1p2 p2db_i1p2 pa_i1p2 pab_i1p2 lat_i1p2 calo_i1p2 calob_i1p2 vdd 0 clkgen
 xi1_i1p2 vinp vinn vrefp vrefn vcm vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
 + sump_i1p2 sumn_i1p2 fbp_i1p2 fbn_i1p2 x1p_i1p2 x1n_i1p2 cmo_i1p2 cmc_i1p2 0 vdd p1_i1p2 p1b_i1p2 p1d_i1p2 p1db_i1p2 p2_i1p2 p2b_i1p2 p2d_i1p2 p2db_i1p2 vbn vbp vbnc vbpc vdd 0 integ1
-xi2_i1p2 x1p_i1p2 x1n_i1p2 s2p_i1p2 s2n_i1p2 s2p_i1p2 s2n_i1p2 x2p_i1p2 x2n_i1p2 vcm cm2_i1p2 cm2_i1p2 0 vdd p1_i1p2 p1b_i1p2 p1d_i1p2 p1db_i1p2 p2_i1p2 p2b_i1p2 p2d_i1p2 p2db_i1p2 vbn vbp vbnc vbpc vdd 0 integ2
-xdc2_i1p2 x2p_i1p2 x2n_i1p2 cm2_i1p2 spare2_i1p2 vcm s2p_i1p2 s2n_i1p2 cmservo
-xad_i1p2 x1p_i1p2 x1n_i1p2 x2p_i1p2 x2n_i1p2 vcm vcm vcm pa_i1p2 pab_i1p2 p2_i1p2 p2b_i1p2 vdd 0 adderload
-xdc_i1p2 x1p_i1p2 x1n_i1p2 cmc_i1p2 cmo_i1p2 vcm sump_i1p2 sumn_i1p2 cmservo
+xs2_i1p2 x1p_i1p2 x1n_i1p2 vcm p1_i1p2 p1b_i1p2 p1d_i1p2 p1db_i1p2 p2_i1p2 p2b_i1p2 p2d_i1p2 p2db_i1p2 vdd 0 sampleload
+xad_i1p2 x1p_i1p2 x1n_i1p2 vcm vcm vcm vcm vcm pa_i1p2 pab_i1p2 p2_i1p2 p2b_i1p2 vdd 0 adderload
+xdc_i1p2 x1p_i1p2 x1n_i1p2 cmc_i1p2 cmo_i1p2 vcm vbn sump_i1p2 sumn_i1p2 dcpin
 vtp_i1p2 sump_i1p2 fbp_i1p2 dc 0 ac 1
 vtn_i1p2 sumn_i1p2 fbn_i1p2 dc 0 ac 1 180
 itp_i1p2 0 sump_i1p2 dc 0 ac 0
@@ -98,7 +111,7 @@ rinp_i2p1 vcm in2p_i2p1 100
 rinn_i2p1 vcm in2n_i2p1 100
 xi2_i2p1 in2p_i2p1 in2n_i2p1 sump_i2p1 sumn_i2p1 fbp_i2p1 fbn_i2p1 x2p_i2p1 x2n_i2p1 vcm cmo_i2p1 cmc_i2p1 0 vdd p1_i2p1 p1b_i2p1 p1d_i2p1 p1db_i2p1 p2_i2p1 p2b_i2p1 p2d_i2p1 p2db_i2p1 vbn vbp vbnc vbpc vdd 0 integ2
 xad_i2p1 vcm vcm x2p_i2p1 x2n_i2p1 vcm vcm vcm pa_i2p1 pab_i2p1 p2_i2p1 p2b_i2p1 vdd 0 adderload
-xdc_i2p1 x2p_i2p1 x2n_i2p1 cmc_i2p1 cmo_i2p1 vcm sump_i2p1 sumn_i2p1 cmservo
+xdc_i2p1 x2p_i2p1 x2n_i2p1 cmc_i2p1 cmo_i2p1 vcm vbn sump_i2p1 sumn_i2p1 dcpin
 vtp_i2p1 sump_i2p1 fbp_i2p1 dc 0 ac 1
 vtn_i2p1 sumn_i2p1 fbn_i2p1 dc 0 ac 1 180
 itp_i2p1 0 sump_i2p1 dc 0 ac 0
@@ -115,7 +128,7 @@ rinp_i2p2 vcm in2p_i2p2 100
 rinn_i2p2 vcm in2n_i2p2 100
 xi2_i2p2 in2p_i2p2 in2n_i2p2 sump_i2p2 sumn_i2p2 fbp_i2p2 fbn_i2p2 x2p_i2p2 x2n_i2p2 vcm cmo_i2p2 cmc_i2p2 0 vdd p1_i2p2 p1b_i2p2 p1d_i2p2 p1db_i2p2 p2_i2p2 p2b_i2p2 p2d_i2p2 p2db_i2p2 vbn vbp vbnc vbpc vdd 0 integ2
 xad_i2p2 vcm vcm x2p_i2p2 x2n_i2p2 vcm vcm vcm pa_i2p2 pab_i2p2 p2_i2p2 p2b_i2p2 vdd 0 adderload
-xdc_i2p2 x2p_i2p2 x2n_i2p2 cmc_i2p2 cmo_i2p2 vcm sump_i2p2 sumn_i2p2 cmservo
+xdc_i2p2 x2p_i2p2 x2n_i2p2 cmc_i2p2 cmo_i2p2 vcm vbn sump_i2p2 sumn_i2p2 dcpin
 vtp_i2p2 sump_i2p2 fbp_i2p2 dc 0 ac 1
 vtn_i2p2 sumn_i2p2 fbn_i2p2 dc 0 ac 1 180
 itp_i2p2 0 sump_i2p2 dc 0 ac 0
@@ -124,16 +137,17 @@ vtc_i2p2 cmx_i2p2 cmo_i2p2 dc 0 ac 1
 itc_i2p2 0 cmx_i2p2 dc 0 ac 0
 cbig_i2p2 cmx_i2p2 cmc_i2p2 1u
 
-* starting guesses for the high-gain dc loops
-.nodeset v(x1p_i1p1)=0.9 v(x1n_i1p1)=0.9 v(cmc_i1p1)=0.72 v(x2p_i1p1)=0.9 v(x2n_i1p1)=0.9 v(cm2_i1p1)=0.72 v(x1p_i1p2)=0.9 v(x1n_i1p2)=0.9 v(cmc_i1p2)=0.72 v(x2p_i1p2)=0.9 v(x2n_i1p2)=0.9 v(cm2_i1p2)=0.72 v(x2p_i2p1)=0.9 v(x2n_i2p1)=0.9 v(cmc_i2p1)=0.72 v(x2p_i2p2)=0.9 v(x2n_i2p2)=0.9 v(cmc_i2p2)=0.72 v(vbn)=0.72 v(ibias)=0.72
-
 .save v(sump_i1p1) v(sumn_i1p1) v(fbp_i1p1) v(fbn_i1p1) v(cmx_i1p1) v(cmo_i1p1) v(sump_i1p2) v(sumn_i1p2) v(fbp_i1p2) v(fbn_i1p2) v(cmx_i1p2) v(cmo_i1p2) v(sump_i2p1) v(sumn_i2p1) v(fbp_i2p1) v(fbn_i2p1) v(cmx_i2p1) v(cmo_i2p1) v(sump_i2p2) v(sumn_i2p2) v(fbp_i2p2) v(fbn_i2p2) v(cmx_i2p2) v(cmo_i2p2) v(x1p_i1p1) v(x1n_i1p1) v(x1p_i1p2) v(x1n_i1p2) i(vtp_i1p1) i(vtn_i1p1) i(vtc_i1p1) i(vtp_i1p2) i(vtn_i1p2) i(vtc_i1p2) i(vtp_i2p1) i(vtn_i2p1) i(vtc_i2p1) i(vtp_i2p2) i(vtn_i2p2) i(vtc_i2p2)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* voltage injection
 ac dec 20 100 10g
 wrdata ota_vinj.txt v(sump_i1p1) v(sumn_i1p1) v(fbp_i1p1) v(fbn_i1p1) v(cmx_i1p1) v(cmo_i1p1) v(sump_i1p2) v(sumn_i1p2) v(fbp_i1p2) v(fbn_i1p2) v(cmx_i1p2) v(cmo_i1p2) v(sump_i2p1) v(sumn_i2p1) v(fbp_i2p1) v(fbn_i2p1) v(cmx_i2p1) v(cmo_i2p1) v(sump_i2p2) v(sumn_i2p2) v(fbp_i2p2) v(fbn_i2p2) v(cmx_i2p2) v(cmo_i2p2) v(x1p_i1p1) v(x1n_i1p1) v(x1p_i1p2) v(x1n_i1p2)
+
+* current injection
 alter @vtp_i1p1[acmag]=0
 alter @vtn_i1p1[acmag]=0
 alter @vtc_i1p1[acmag]=0

@@ -85,10 +85,14 @@ def test_adder_gain_garbled(thresholds):
 # comparator k fires 52 ns after each clock edge and trips at its threshold
 # plus an offset: the untrimmed one while CAL is high (threshold pair at
 # VCM), the trimmed one after. The probe bisects as the bench instrument does.
-GAIN = cal.NOMINAL_GAIN * 1.005
+GAIN = 0.2213
 THRESHOLDS_MV = (np.arange(15) - 7) * 125.0 * GAIN
 UNTRIMMED_MV = np.array([3.1, -17.4, 8.8, 0.6, -5.5, 22.3, -9.9, 1.7, 12.2, -0.8, -26.1, 4.4, 6.6, -2.2, 15.0])
 TRIMMED_MV = np.array([0.4, -1.1, 0.9, -0.3, 1.3, -0.6, 0.2, 2.6, -0.9, 0.7, -1.8, 1.1, -0.2, 0.5, -1.4])
+# half the probe step, plus round-off
+RESOLUTION_MV = 500 * cal.PROBE_STEP + 0.01
+REACH_MV = 1e3 * cal.PROBE_STEP * (1 << (cal.PROBE_BITS - 1))
+
 CODES = [16, 24, 11, 15, 19, 5, 21, 15, 9, 16, 29, 13, 12, 17, 8]
 FIRE = 52e-9
 
@@ -128,7 +132,7 @@ def write_record(folder, plan, untrimmed_mv=UNTRIMMED_MV, trimmed_mv=TRIMMED_MV,
             else:
                 code = (code & ~probe if decision else code) | (probe >> 1)
                 probe >>= 1
-            offered = 1e-3 * THRESHOLDS_MV[comparator] * cal.NOMINAL_GAIN / GAIN + (code - middle) * cal.PROBE_STEP
+            offered = 1e-3 * THRESHOLDS_MV[comparator] + (code - middle) * cal.PROBE_STEP
             differential[cycle] += offered
             active[cycle] = VDD
             for bit in range(4):
@@ -179,32 +183,26 @@ def test_schedule(plan):
     start, stop = plan["untrimmed"]
     firing = start + cal.PERIOD * (np.arange(round((stop - start) / cal.PERIOD)) + 0.52)
     values = ramp(plan, firing)
-    assert values.min() < -30e-3 and values.max() > 30e-3
+    assert values.min() < -40e-3 and values.max() > 40e-3
     assert np.all(np.diff(values) > 0)
     assert stop < plan["release"] < plan["probe"][0]
     release = int((plan["release"] - cal.FIRST_EDGE) // cal.PERIOD)
     assert plan["probe"][0] == pytest.approx(cal.edge(release + cal.SEARCH_CYCLES))
     assert (plan["stop"] - plan["probe"][0]) / cal.PERIOD >= 15 * cal.PROBE_BITS + cal.PROBE_SETTLE_CYCLES + 1
     assert ramp(plan, np.array([plan["release"], plan["stop"]])) == pytest.approx([0.0, 0.0])
-    assert (plan["stop"] - cal.FIRST_EDGE) / cal.PERIOD <= 115
-
-
-def test_nominal_threshold():
-    assert cal.nominal_threshold(0) == pytest.approx(-7 * 0.125 * cal.NOMINAL_GAIN)
-    assert cal.nominal_threshold(7) == pytest.approx(0.0)
-    assert cal.nominal_threshold(14) == pytest.approx(7 * 0.125 * cal.NOMINAL_GAIN)
+    assert (plan["stop"] - cal.FIRST_EDGE) / cal.PERIOD <= 125
 
 
 def test_measure_known_offsets(record, plan):
     figures, details = cal.measure(record, VDD, plan)
-    assert details["trimmed_mv"] == pytest.approx(TRIMMED_MV, abs=0.51)
-    assert details["untrimmed_mv"] == pytest.approx(UNTRIMMED_MV, abs=2.01)
+    assert details["trimmed_mv"] == pytest.approx(TRIMMED_MV, abs=RESOLUTION_MV)
+    assert details["untrimmed_mv"] == pytest.approx(UNTRIMMED_MV, abs=3.01)
     assert details["threshold_mv"] == pytest.approx(THRESHOLDS_MV, abs=1e-4)
     assert details["code"] == CODES
     assert details["gain"] == pytest.approx(GAIN, rel=1e-6)
     assert details["cal_cycles"] == 22
-    assert figures["offset_mv"] == pytest.approx(2.6, abs=0.51)
-    assert figures["offset_untrimmed_mv"] == pytest.approx(26.1, abs=2.01)
+    assert figures["offset_mv"] == pytest.approx(2.6, abs=RESOLUTION_MV)
+    assert figures["offset_untrimmed_mv"] == pytest.approx(26.1, abs=3.01)
     assert figures["offset_input_mv"] == pytest.approx(figures["offset_mv"] / details["gain"], rel=1e-9)
     assert figures["offset_untrimmed_input_mv"] == pytest.approx(figures["offset_untrimmed_mv"] / details["gain"], rel=1e-9)
 
@@ -212,18 +210,23 @@ def test_measure_known_offsets(record, plan):
 def test_measure_worst_in_either_order(tmp_path, plan):
     write_record(str(tmp_path), plan, untrimmed_mv=-UNTRIMMED_MV[::-1], trimmed_mv=-TRIMMED_MV[::-1])
     figures, details = cal.measure(str(tmp_path), VDD, plan)
-    assert details["trimmed_mv"] == pytest.approx(-TRIMMED_MV[::-1], abs=0.51)
-    assert details["untrimmed_mv"] == pytest.approx(-UNTRIMMED_MV[::-1], abs=2.01)
-    assert figures["offset_mv"] == pytest.approx(2.6, abs=0.51)
-    assert figures["offset_untrimmed_mv"] == pytest.approx(26.1, abs=2.01)
+    assert details["trimmed_mv"] == pytest.approx(-TRIMMED_MV[::-1], abs=RESOLUTION_MV)
+    assert details["untrimmed_mv"] == pytest.approx(-UNTRIMMED_MV[::-1], abs=3.01)
+    assert figures["offset_mv"] == pytest.approx(2.6, abs=RESOLUTION_MV)
+    assert figures["offset_untrimmed_mv"] == pytest.approx(26.1, abs=3.01)
 
 
 def test_measure_out_of_reach(tmp_path, plan):
     trimmed = TRIMMED_MV.copy()
-    trimmed[4] = 9.0
+    trimmed[4] = REACH_MV + 1.0
+    trimmed[9] = -REACH_MV - 0.5
     write_record(str(tmp_path), plan, trimmed_mv=trimmed)
-    with pytest.raises(MeasureError, match="comparator 4"):
+    with pytest.raises(MeasureError, match="2 comparators .* comparator 4"):
         cal.measure(str(tmp_path), VDD, plan)
+    record = (tmp_path / "offsets.txt").read_text().splitlines()
+    assert record[5].split()[0] == "4" and record[5].split()[2] == "nan"
+    assert float(record[1].split()[2]) == pytest.approx(TRIMMED_MV[0], abs=RESOLUTION_MV)
+    assert "comparator 9" in record[-1]
 
 
 def test_measure_short_probe(tmp_path, plan):
@@ -270,3 +273,20 @@ def test_check_log():
         cal.check_log("cal_bench.vvp: Unable to open input file.\n")
     with pytest.raises(MeasureError, match="did not load"):
         cal.check_log("Instance: actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 17/0.\n")
+
+
+def test_deck(plan):
+    text = cal.deck("/header.spice", "/cells.spice", "/project", 1.71, plan)
+    lines = text.splitlines()
+    assert lines[0].startswith("* ")
+    assert ".include /project/spice/quantizer.spice" in lines
+    quantizer = next(line.split() for line in lines if line.startswith("xq "))
+    assert len(quantizer) == 1 + 8 + 75 + 30 + 2 + 1
+    assert quantizer[1:3] == ["vpwr", "0"] and quantizer[-1] == "quantizer"
+    assert "vdd" not in quantizer
+    controller = next(line for line in lines if line.startswith("actrl "))
+    inputs, outputs = [group.split("]")[0].split() for group in controller.split("[")[1:3]]
+    assert inputs[:3] == ["d_clk", "d_rst_n", "d_cmp0"]
+    assert len(inputs) == 17 and len(outputs) == 75 + 2 + 4 + 1 + 4 + cal.PROBE_BITS
+    assert 'sim_args=["cal_bench.vvp"]' in text
+    assert "set num_threads=1" in lines and "set xtrtol=7" in lines

@@ -12,13 +12,12 @@ top of the same deck worked.
 The expanded netlist (`listing e`) showed the PMOS devices of every comparator connected to a
 node named `{vdd}` instead of the supply. The deck header defines `.param vdd`, and ngspice 45
 takes a node that stands past about the hundredth position of a subcircuit call for a reference to
-a parameter of the same name. The quantizer call has 115 nodes with `vdd` at position 114, so its
+a parameter of the same name. The quantizer call then had 115 nodes with `vdd` at position 114, so its
 supply port was left on a floating node. A five-line deck with a 100-node subcircuit call and
 `.param vdd` reproduces it, and the same call with the supply first in the port list does not.
 
 ## Fix
 
-The cal bench names its supply net `vpwr`, which matches no parameter of the header or the kit.
-Any other deck that calls the quantizer (or another level with about a hundred ports) with a net
-named like a parameter behind the hundredth node has the same fault. Putting the supply ports first
-in a long port list avoids it as well.
+The quantizer level now lists `vdd` and `vss` first, and the cal bench also names its supply net
+`vpwr`, which matches no parameter of the header or the kit. Any call of about a hundred nodes that
+places a net named like a parameter behind the hundredth node has the same fault.

@@ -1,0 +1,44 @@
+# GEMSIG datasheet
+
+GEMSIG is a discrete-time second-order sigma-delta modulator with a 16-level quantizer, for a 200 kHz band sampled at 10 MS/s (OSR 25). Two delaying integrators are followed by a passive switched-capacitor adder that presents y = u + 2 x1 + x2 to the quantizer, so the noise transfer function is (1 - z^-1)^2 and the signal transfer function is one. The integrators carry only shaped quantization error, which keeps their swing within about one quantizer step.
+
+The fifteen comparators compare the adder output with fifteen tap pairs of a resistor ladder. Their thermometer code drives the sixteen units of the first integrator's DAC directly, and gemsig_ctrl registers it as a 4-bit word. Because the adder scales the quantizer range by g = C_in/(4 C_in + C_p), one quantizer step is about 28 mV at the comparators, so each comparator carries a 5-bit capacitive trim that gemsig_ctrl sets at reset.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.71 V to 1.89 V | analog and clock supply |
+| VINP, VINN | input | VCM +- 0.25 V at -6 dBFS | differential input, full scale 1 V peak differential |
+| VREFP, VREFN | input | 1.4 V, 0.4 V | DAC and ladder references |
+| VCM | input | 0.9 V | common mode of the input, both OTAs and the adder |
+| IBIAS | input | 10 uA into the block | bias current |
+| CLK | input | 10 MHz, 0 to VDD | conversion clock, 50% duty |
+| CAL | input | digital | calibration mode, from gemsig_ctrl |
+| TRIM0 to TRIM74 | input | digital | five trim bits per comparator, MSB at 5k+4 |
+| CMP0 to CMP14 | output | digital | comparator latches, thermometer code, CMP0 on the lowest threshold |
+
+The SPICE level spice/gemsig.spice has these ports in this order. gemsig_ctrl (rtl/gemsig_ctrl.sv) has clk, rst_n and cmp[14:0] in, and trim[74:0], cal, cal_done and dout[3:0] out.
+
+## Clock phases
+
+clkgen derives every phase from CLK. Times are typical.
+
+| Phase | High during | Drives |
+|---|---|---|
+| p1 | CLK high, 3.5 ns after the previous p2 falls | first integrator top plates to VCM, second integrator sampling |
+| p1d | p1 delayed by 1.4 ns | first integrator bottom plates on the input |
+| p2 | CLK low, 3.5 ns after p1 falls | charge transfer of both integrators, adder top-plate reset |
+| p2d | p2 delayed by 1.3 ns | DAC units to VREFP or VREFN, adder bottom-plate reset |
+| pa | from p2d's fall until p2 rises | adder bottom plates on u, x1 and x2 |
+| lat | from 1.2 ns after p1 falls until p1 rises | comparators fire on its rise and reset while it is low |
+
+The adder's bottom plates stay on u, x1 and x2 until p2 rises, so the comparators fire into the whole adder capacitance. Each DAC unit enables a reference only when its latch outputs differ, so a comparator that has not resolved connects neither reference.
+
+## Calibration
+
+While rst_n is low, CAL is high and every trim code is 10000. CAL shorts both adder outputs to VCM, switches every comparator's threshold pair to VCM, and holds both integrators in reset. Two cycles after reset is released, gemsig_ctrl runs a successive-approximation search on all fifteen trims at once. For each bit from the MSB down it sets the bit, waits one cycle, takes three decisions and keeps the bit where the majority is one. A half-step capacitor switched by CAL shifts every comparator by half a step during the search, so the search ends on the nearest code. CAL then falls and the loop starts, and cal_done and dout follow one edge later. Trim code c places a comparator's trip point (c - 15.5) steps from its untrimmed offset.
+
+## Results
+
+The figures of every row, with the run that made them, are in the results table of README.md. The open items are listed in signoff/pending.
