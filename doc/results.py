@@ -32,7 +32,9 @@ def limit_text(spec):
 def status(spec, values, pending):
     key = "gemsig:spec:%s" % spec["name"]
     if not values:
-        return "not built" if key in pending else "no figure"
+        if spec.get("stretch"):
+            return "stretch, not measured"
+        return "not built, pending" if key in pending else "no figure"
     if spec.get("stretch"):
         return "stretch, printed"
     bad = [value for value in values if ("min" in spec and value < spec["min"]) or ("max" in spec and value > spec["max"])]
@@ -43,6 +45,7 @@ def status(spec, values, pending):
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/gemsig"
+    repository = sys.argv[2] if len(sys.argv) > 2 else "."
     path = os.path.join(folder, "spec", "values.csv")
     if not os.path.isfile(path):
         sys.exit("results: %s is missing; run make signoff first" % path)
@@ -60,11 +63,11 @@ def main():
             figures.setdefault(record["row"], []).append((record["where"], value))
             source[record["row"]] = record["netlist"]
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    commit = subprocess.run(["git", "-C", repository, "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     stamp = datetime.date.fromtimestamp(os.path.getmtime(path)).isoformat()
 
     lines = [START, "",
-             "Figures from `signoff run signoff/gemsig.toml` on commit %s (%s), read from %s." % (commit or "unknown", stamp, path),
+             "Figures from `make test` (`signoff run signoff/gemsig.toml -j 8`) on commit %s, run on %s in a fresh clone." % (commit or "unknown", stamp),
              "The typical column is the worst figure at tt, the corners column the worst over every corner,",
              "temperature, input and mismatch sample that the row names.", "",
              "| Row | Limit | Unit | Typical | Corners | From | Status |", "|---|---|---|---|---|---|---|"]
