@@ -12,7 +12,7 @@ VIN ?= 0
 SEEDS ?= 10
 CORNERS := tt ss ff
 
-.PHONY: all netlists tools sch cal test unit signoff
+.PHONY: all netlists tools sch cal test unit signoff crossed
 
 all: netlists cosim
 
@@ -44,8 +44,21 @@ cal: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration runs whole, and the first failure is kept for the exit code
 signoff: all
-	signoff run signoff/gemsig.toml -j $(JOBS)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+
+# crossed corners of the short benches, outside CI
+CROSSED := ss_hv:-40 ff_lv:85 ss_lowrc:-40 ss_lowrc:85 ff_highrc:-40 ff_highrc:85
+CROSSED_BENCHES ?= ota settle trim
+
+crossed: all
+	@for point in $(CROSSED); do for bench in $(CROSSED_BENCHES); do \
+	  signoff sim benches/crossed.toml $$bench --corner $${point%%:*} --at temp=$${point##*:} \
+	    --out build/crossed/$$bench-$${point%%:*}-$${point##*:} | grep -E "^$$bench " || exit 1; done; done
 
 test: all unit logic signoff
 	@echo "open items (signoff/pending):"

@@ -12,28 +12,33 @@ import trip
 PERIOD = 100e-9
 SUPPLY_RAMP = 200e-9
 FIRST_EDGE = 250e-9
+START = 300e-9
 VCM = 0.9
 VREFP = 1.4
 VREFN = 0.4
 COMPARATORS = 15
 
-# adder output seen by the quantizer, per side
-ADDER_RESISTANCE = 2e3
-ADDER_CAP_SIDE_UM = 31
+# gain from the modulator input to the adder output, at the schematic's tt figure;
+# the probe scales its input by it, and every offset is read at the adder output
+ADDER_GAIN = 0.21
 
-# the probe centres its bisection on each tap pair, low-pass filtered in the
-# bench because the taps jump when the comparators reset and fire
-THRESHOLD_FILTER = 100e-9
-PROBE_STEP = 2e-3
+# bench sources of u, x1 and x2
+INPUT_RESISTANCE = 50
+INTEGRATOR_RESISTANCE = 500
+
+# probe: bisection at each comparator's own threshold, coarse before the trim
 PROBE_BITS = 5
-PROBE_SETTLE_CYCLES = 3
-
-SETTLE_CYCLES = 3
-UNTRIMMED_SPAN = 48e-3
-UNTRIMMED_STEP = 6e-3
-SEARCH_CYCLES = 22
+UNTRIMMED_BITS = 4
+UNTRIMMED_STEP = 4e-3
+TRIMMED_STEP = 0.5e-3
+SETTLE_CYCLES = 2
+SYNC_CYCLES = 2
+SEARCH_CYCLES = 20
 CAL_CYCLE_LIMIT = 64
-TAIL_CYCLES = 1
+TAIL_CYCLES = 2
+
+# the taps move when the comparators sample them, so the bench centres its probe on a filtered copy
+THRESHOLD_FILTER = 100e-9
 
 SOURCES = ["rtl/gemsig_ctrl.sv", "rtl/gemsig_ctrl_cosim.sv", "benches/cal_probe.sv"]
 VVP = "build/cosim/cal_bench.vvp"
@@ -51,30 +56,18 @@ def edge(cycle):
 
 
 def schedule():
-    """Cycle plan and the untrimmed ramp as (time, volts) corners.
-
-    The untrimmed ramp runs while reset holds CAL high, so every comparator
-    trips near zero at its reset code. The trimmed trip points come from the
-    probe after CAL falls, one comparator per PROBE_BITS cycles.
-    """
-    untrimmed_cycles = int(round(2 * UNTRIMMED_SPAN / UNTRIMMED_STEP)) + 1
-    untrimmed_start = SETTLE_CYCLES
-    untrimmed_stop = untrimmed_start + untrimmed_cycles
-    release_cycle = untrimmed_stop + 1
-    probe_start = release_cycle + SEARCH_CYCLES + 1 + PROBE_SETTLE_CYCLES
-    stop_cycle = probe_start + COMPARATORS * PROBE_BITS + TAIL_CYCLES
-
-    points = [(0.0, 0.0), (edge(untrimmed_start - 1) + 0.6 * PERIOD, 0.0)]
-    points.append((edge(untrimmed_start), -UNTRIMMED_SPAN))
-    points.append((edge(untrimmed_stop - 1) + 0.6 * PERIOD, UNTRIMMED_SPAN))
-    points.append((edge(untrimmed_stop) + 0.25 * PERIOD, 0.0))
-
+    """Cycle plan of the probe, which times itself from the first clock edge after START."""
+    untrimmed = SETTLE_CYCLES
+    release = untrimmed + COMPARATORS * UNTRIMMED_BITS
+    cal_fall = release + SYNC_CYCLES + SEARCH_CYCLES
+    trimmed = cal_fall + 1 + SETTLE_CYCLES
+    sweep = COMPARATORS * PROBE_BITS
+    stop = trimmed + sweep + TAIL_CYCLES
     return {
-        "untrimmed": (edge(untrimmed_start), edge(untrimmed_stop)),
-        "release": edge(release_cycle) + 0.3 * PERIOD,
-        "probe": (edge(release_cycle + SEARCH_CYCLES), edge(stop_cycle)),
-        "stop": edge(stop_cycle),
-        "points": points,
+        "untrimmed": (edge(untrimmed), edge(release)),
+        "release": edge(release),
+        "trimmed": (edge(trimmed), edge(trimmed + sweep)),
+        "stop": edge(stop),
     }
 
 
@@ -88,32 +81,35 @@ def deck(header, netlist, root, vdd, plan):
     qb = names("qb", COMPARATORS)
     index = names("probe_index", 4)
     code = names("probe_code", PROBE_BITS)
-    probe = ["probe_active"] + index + code
-    digital_in = ["d_clk", "d_rst_n"] + names("d_cmp", COMPARATORS)
+    probe = ["probe_active", "probe_trimmed", "probe_release"] + index + code
+    digital_in = ["d_clk", "d_start"] + names("d_cmp", COMPARATORS)
     digital_out = names("d_trim", 5 * COMPARATORS) + ["d_cal", "d_cal_done"] + names("d_dout", 4)
     digital_out += ["d_" + name for name in probe]
     taps = ["v(xq.tap%d)" % k for k in range(COMPARATORS)]
-    waves = ["v(clk)", "v(lat)", "v(cal)", "v(inp)", "v(inn)", "v(probe_active)"]
-    waves += ["v(%s)" % n for n in index + q] + taps
-    side = "sky130_fd_pr__cap_mim_m3_1 W=%d L=%d MF=1 m=1" % (ADDER_CAP_SIDE_UM, ADDER_CAP_SIDE_UM)
+    waves = ["v(clk)", "v(lat)", "v(cal)", "v(yp)", "v(yn)"]
+    waves += ["v(%s)" % n for n in probe[:3] + index + q] + taps
     phases = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "pa", "pab"]
     finals = "\n".join("let final_%s = v(%s)[last]" % (n, n) for n in trim)
-    ramp = " ".join("%.6g %.6g" % point for point in plan["points"])
 
     # bridge levels enter linearly, so a switching bit moves the input smoothly
     level = lambda bits: " + ".join("%d * v(%s)" % (1 << n, name) for n, name in enumerate(bits))
     bit = lambda name, one: "v(%s) / %g" % (name, vdd) if one else "(1 - v(%s) / %g)" % (name, vdd)
     chosen = " + ".join("%s * v(threshold%d)" % (" * ".join(bit(name, (k >> n) & 1) for n, name in enumerate(index)), k)
                         for k in range(COMPARATORS))
-    offered = "v(probe_active) / {vdd} * (v(centre) + {lsb} * (({code}) / {vdd} - {middle}))".format(
-        vdd=vdd, lsb=PROBE_STEP, code=level(code), middle=1 << (PROBE_BITS - 1))
+    step = "({coarse} + ({fine} - {coarse}) * v(probe_trimmed) / {vdd})".format(
+        coarse=UNTRIMMED_STEP, fine=TRIMMED_STEP, vdd=vdd)
+    middle = "({coarse} + {extra} * v(probe_trimmed) / {vdd})".format(
+        coarse=1 << (UNTRIMMED_BITS - 1), extra=(1 << (PROBE_BITS - 1)) - (1 << (UNTRIMMED_BITS - 1)), vdd=vdd)
+    offered = "v(probe_active) / {vdd} * (v(centre) + {step} * (({code}) / {vdd} - {middle}))".format(
+        vdd=vdd, step=step, code=level(code), middle=middle)
     filters = "\n".join(
         "bthreshold{k} threshold{k}_raw 0 v = v(xq.tap{k}) - v(xq.tap{j})\n"
         "rthreshold{k} threshold{k}_raw threshold{k} 10k\n"
         "cthreshold{k} threshold{k} 0 {c:g}".format(k=k, j=COMPARATORS - 1 - k, c=THRESHOLD_FILTER / 10e3)
         for k in range(COMPARATORS))
+    integrators = "\n".join("r%s cm %s %d" % (node, node, INTEGRATOR_RESISTANCE) for node in ["x1p", "x1n", "x2p", "x2n"])
 
-    return f"""* gemsig quantizer calibration and comparator offsets
+    return f"""* gemsig quantizer calibration and comparator offsets through the adder
 .include {header}
 .include {netlist}
 .include {root}/spice/quantizer.spice
@@ -137,26 +133,25 @@ ccm cm 0 1n
 vclock clock_source 0 pulse(0 {vdd} {FIRST_EDGE - 0.5e-9} 1n 1n {PERIOD / 2 - 1e-9} {PERIOD})
 rclock clock_source clk 50
 xclkgen clk cal {" ".join(phases)} lat calo calob vpwr 0 clkgen
-{chr(10).join("c%s %s 0 100f" % (name, name) for name in phases)}
 
-* differential input through the adder's output impedance: the untrimmed
-* ramp, then the probe's levels around each threshold
+* probe levels around each threshold, offered at the modulator input
 {filters}
 bcentre centre 0 v = {chosen}
-vramp ramp 0 pwl({ramp})
-binp inp_source 0 v = {VCM} + 0.5 * (v(ramp) + {offered})
-rinp inp_source inp {ADDER_RESISTANCE}
-xcinp inp 0 {side}
-binn inn_source 0 v = {VCM} - 0.5 * (v(ramp) + {offered})
-rinn inn_source inn {ADDER_RESISTANCE}
-xcinn inn 0 {side}
+binp inp_source 0 v = {VCM} + 0.5 * ({offered}) / {ADDER_GAIN}
+rinp inp_source inp {INPUT_RESISTANCE}
+binn inn_source 0 v = {VCM} - 0.5 * ({offered}) / {ADDER_GAIN}
+rinn inn_source inn {INPUT_RESISTANCE}
 
-xq vpwr 0 inp inn refp refn cm calo calob lat {" ".join(trim)} {" ".join(q)} {" ".join(qb)} quantizer
+* integrator outputs held at the common mode
+{integrators}
+
+xadder inp inn x1p x1n x2p x2n yp yn cm calo calob pa pab p2 p2b p2d p2db vpwr 0 adder
+xq vpwr 0 yp yn refp refn cm calo calob lat {" ".join(trim)} {" ".join(q)} {" ".join(qb)} quantizer
 {chr(10).join("c%s %s 0 20f" % (name, name) for name in q + qb)}
 
 * calibration logic and probe
-vreset reset_source 0 pwl(0 0 {plan["release"]} 0 {plan["release"] + 1e-9} {vdd})
-abridge_in [clk reset_source {" ".join(q)}] [{" ".join(digital_in)}] to_digital
+vstart start_source 0 pwl(0 0 {START} 0 {START + 1e-9} {vdd})
+abridge_in [clk start_source {" ".join(q)}] [{" ".join(digital_in)}] to_digital
 .model to_digital adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd})
 actrl [{" ".join(digital_in)}] [{" ".join(digital_out)}] controller
 .model controller d_cosim simulation="ivlng" sim_args=["cal_bench.vvp"]
@@ -178,7 +173,7 @@ option numdgt=7
 wrdata cal.txt {" ".join(waves)}
 let last = length(time) - 1
 {finals}
-wrdata trim.txt {" ".join("final_" + n for n in trim)}
+print {" ".join("final_" + n for n in trim)} > trim.txt
 rusage time
 quit
 .endc
@@ -204,9 +199,30 @@ def stage_logic(root, folder):
 check_log = cv.check_cosim_log
 
 
+def read_finals(path):
+    """Scalars that ngspice's print wrote as 'name = value' lines."""
+    values = {}
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, start=1):
+                if not line.strip():
+                    continue
+                name, equals, value = line.partition("=")
+                try:
+                    values[name.strip().lower()] = float(value)
+                except ValueError:
+                    raise cv.MeasureError("%s line %d is not 'name = value': %s" % (path, number, line.strip()[:60]))
+    except OSError as error:
+        raise cv.MeasureError("cannot read %s: %s" % (path, error))
+    return values
+
+
 def read_codes(path, vdd):
-    table = cv.read_table(path, ["final_trim%d" % n for n in range(5 * COMPARATORS)])
-    bits = [float(table["final_trim%d" % n][-1]) for n in range(5 * COMPARATORS)]
+    finals = read_finals(path)
+    missing = [n for n in range(5 * COMPARATORS) if "final_trim%d" % n not in finals]
+    if missing:
+        raise cv.MeasureError("%s has no final level of trim%d" % (path, missing[0]))
+    bits = [finals["final_trim%d" % n] for n in range(5 * COMPARATORS)]
     if any(0.2 * vdd < level < 0.8 * vdd for level in bits):
         raise cv.MeasureError("a trim line ends mid-rail")
     codes = []
@@ -215,62 +231,26 @@ def read_codes(path, vdd):
     return codes
 
 
-def trip_point(values, decided, k):
-    try:
-        return trip.trip_point(values, decided)
-    except trip.TripError as error:
-        raise cv.MeasureError("comparator %d: %s" % (k, error))
-
-
-def measure(folder, vdd, plan):
-    columns = ["time", "v(clk)", "v(lat)", "v(cal)", "v(inp)", "v(inn)", "v(probe_active)"]
-    columns += ["v(probe_index%d)" % n for n in range(4)]
-    columns += ["v(q%d)" % k for k in range(COMPARATORS)]
-    columns += ["v(xq.tap%d)" % k for k in range(COMPARATORS)]
-    table = cv.read_table(os.path.join(folder, "cal.txt"), columns)
+def probe_offsets(table, vdd, window, trimmed, name, bits):
+    """Trip point less threshold of every comparator, from the probe cycles in window."""
     time = table["time"]
-    if time[-1] < plan["stop"] * 0.999:
-        raise cv.MeasureError("the run stopped at %.4g s of %.4g s" % (time[-1], plan["stop"]))
-    differential = table["v(inp)"] - table["v(inn)"]
-
-    clock_edges = cv.crossings(time, table["v(clk)"], vdd / 2, rising=True)
-    falls = cv.crossings(time, table["v(cal)"], vdd / 2, rising=False)
-    falls = falls[falls > plan["release"]]
-    if falls.size == 0:
-        raise cv.MeasureError("CAL never fell after reset release")
-    cal_cycles = cv.cycles_between(clock_edges, plan["release"], falls[0])
-    if cal_cycles > CAL_CYCLE_LIMIT:
-        raise cv.MeasureError("calibration took %d cycles" % cal_cycles)
-
-    # untrimmed: all comparators on one ramp, threshold pairs at VCM
-    start, stop = plan["untrimmed"]
+    start, stop = window
     instants = offsets.firing_instants(time, table["v(lat)"], vdd, start, stop)
-    if not np.all(offsets.decisions(time, table["v(cal)"], instants, vdd, "CAL")):
-        raise cv.MeasureError("CAL was low during the untrimmed ramp")
-    values = offsets.sample(time, differential, instants - 1e-9)
-    untrimmed = []
-    for k in range(COMPARATORS):
-        decided = offsets.decisions(time, table["v(q%d)" % k], instants + 0.4 * PERIOD, vdd, "q%d" % k)
-        untrimmed.append(trip_point(values, decided, k))
-    untrimmed = np.array(untrimmed)
-
-    # trimmed: the cycles that the probe spent on each comparator
-    start, stop = plan["probe"]
-    instants = offsets.firing_instants(time, table["v(lat)"], vdd, start, stop)
-    probing = offsets.decisions(time, table["v(probe_active)"], instants, vdd, "probe_active")
+    active = offsets.decisions(time, table["v(probe_active)"], instants, vdd, "probe_active")
+    phase = offsets.decisions(time, table["v(probe_trimmed)"], instants, vdd, "probe_trimmed")
+    probing = active & (phase == trimmed)
     if np.any(offsets.decisions(time, table["v(cal)"], instants[probing], vdd, "CAL")):
-        raise cv.MeasureError("CAL was high while the probe ran")
+        raise cv.MeasureError("CAL was high while the %s probe ran" % name)
     selected = np.zeros(instants.size, dtype=int)
     for bit in range(4):
         selected += offsets.decisions(time, table["v(probe_index%d)" % bit], instants, vdd, "probe_index").astype(int) << bit
+    differential = table["v(yp)"] - table["v(yn)"]
 
-    trimmed = []
-    thresholds = []
-    missed = []
+    result, thresholds, missed = [], [], []
     for k in range(COMPARATORS):
         mine = instants[probing & (selected == k)]
-        if mine.size != PROBE_BITS:
-            raise cv.MeasureError("the probe spent %d cycles on comparator %d, not %d" % (mine.size, k, PROBE_BITS))
+        if mine.size != bits:
+            raise cv.MeasureError("the %s probe spent %d cycles on comparator %d, not %d" % (name, mine.size, k, bits))
         before = mine - 1e-9
         tap_high = offsets.sample(time, table["v(xq.tap%d)" % k], before)
         tap_low = offsets.sample(time, table["v(xq.tap%d)" % (COMPARATORS - 1 - k)], before)
@@ -278,50 +258,78 @@ def measure(folder, vdd, plan):
         decided = offsets.decisions(time, table["v(q%d)" % k], mine + 0.4 * PERIOD, vdd, "q%d" % k)
         thresholds.append(threshold)
         try:
-            trimmed.append(trip_point(offsets.sample(time, differential, before), decided, k) - threshold)
-        except cv.MeasureError as error:
-            trimmed.append(float("nan"))
-            missed.append(str(error))
+            result.append(trip.trip_point(offsets.sample(time, differential, before), decided) - threshold)
+        except trip.TripError as error:
+            result.append(float("nan"))
+            missed.append("%s comparator %d: %s" % (name, k, error))
+    return np.array(result), np.array(thresholds), missed
 
-    # keep what was measured before failing, for the record
-    if missed:
-        with open(os.path.join(folder, "offsets.txt"), "w") as handle:
-            handle.write("comparator threshold_mv trimmed_mv\n")
-            for k in range(COMPARATORS):
-                handle.write("%d %.3f %.3f\n" % (k, 1e3 * thresholds[k], 1e3 * trimmed[k]))
-            handle.write("\n".join(missed) + "\n")
-        raise cv.MeasureError("%d comparators out of the probe's reach after trim; %s" % (len(missed), missed[0]))
-    trimmed = np.array(trimmed)
 
-    gain = offsets.adder_gain(1e3 * np.array(thresholds))
-    codes = read_codes(os.path.join(folder, "trim.txt"), vdd)
+def measure(folder, vdd, plan):
+    columns = ["time", "v(clk)", "v(lat)", "v(cal)", "v(yp)", "v(yn)"]
+    columns += ["v(probe_active)", "v(probe_trimmed)", "v(probe_release)"]
+    columns += ["v(probe_index%d)" % n for n in range(4)]
+    columns += ["v(q%d)" % k for k in range(COMPARATORS)]
+    columns += ["v(xq.tap%d)" % k for k in range(COMPARATORS)]
+    table = cv.read_table(os.path.join(folder, "cal.txt"), columns)
+    time = table["time"]
+    if time[-1] < plan["stop"] * 0.999:
+        raise cv.MeasureError("the run stopped at %.4g s of %.4g s" % (time[-1], plan["stop"]))
+
+    clock_edges = cv.crossings(time, table["v(clk)"], vdd / 2, rising=True)
+    releases = cv.crossings(time, table["v(probe_release)"], vdd / 2, rising=True)
+    if releases.size == 0:
+        raise cv.MeasureError("the probe never released the calibration logic")
+    release = releases[0]
+    falls = cv.crossings(time, table["v(cal)"], vdd / 2, rising=False)
+    falls = falls[falls > release]
+    if falls.size == 0:
+        raise cv.MeasureError("CAL never fell after reset release")
+    cal_cycles = cv.cycles_between(clock_edges, release, falls[0])
+    if cal_cycles > CAL_CYCLE_LIMIT:
+        raise cv.MeasureError("calibration took %d cycles" % cal_cycles)
+
+    untrimmed, thresholds, missed = probe_offsets(table, vdd, (plan["untrimmed"][0], release), False, "untrimmed",
+                                                 UNTRIMMED_BITS)
+    trimmed, _, missed_trimmed = probe_offsets(table, vdd, (falls[0], plan["stop"]), True, "trimmed", PROBE_BITS)
+    missed += missed_trimmed
+
     details = {
-        "code": codes,
-        "threshold_mv": 1e3 * np.array(thresholds),
+        "threshold_mv": 1e3 * thresholds,
         "untrimmed_mv": 1e3 * untrimmed,
         "trimmed_mv": 1e3 * trimmed,
         "cal_cycles": cal_cycles,
-        "gain": gain,
     }
+    # keep what was measured before failing, for the record
+    if missed:
+        write_details(os.path.join(folder, "offsets.txt"), details, missed)
+        raise cv.MeasureError("%d trip points out of the probe's reach; %s" % (len(missed), missed[0]))
 
+    details["gain"] = offsets.adder_gain(details["threshold_mv"])
+    details["code"] = read_codes(os.path.join(folder, "trim.txt"), vdd)
     offset = offsets.worst_magnitude(details["trimmed_mv"])
     offset_untrimmed = offsets.worst_magnitude(details["untrimmed_mv"])
     figures = {
         "offset_mv": offset,
         "offset_untrimmed_mv": offset_untrimmed,
-        "offset_input_mv": offset / gain,
-        "offset_untrimmed_input_mv": offset_untrimmed / gain,
+        "offset_input_mv": offset / details["gain"],
+        "offset_untrimmed_input_mv": offset_untrimmed / details["gain"],
     }
     return figures, details
 
 
-def write_details(path, details):
+def write_details(path, details, missed=()):
     with open(path, "w") as handle:
         handle.write("comparator code threshold_mv untrimmed_mv trimmed_mv\n")
+        codes = details.get("code", [-1] * COMPARATORS)
         for k in range(COMPARATORS):
-            handle.write("%d %d %.3f %.3f %.3f\n" % (k, details["code"][k], details["threshold_mv"][k],
+            handle.write("%d %d %.3f %.3f %.3f\n" % (k, codes[k], details["threshold_mv"][k],
                                                    details["untrimmed_mv"][k], details["trimmed_mv"][k]))
-        handle.write("cal_cycles %d\ngain %.4f\n" % (details["cal_cycles"], details["gain"]))
+        handle.write("cal_cycles %d\n" % details["cal_cycles"])
+        if "gain" in details:
+            handle.write("gain %.4f\n" % details["gain"])
+        for line in missed:
+            handle.write(line + "\n")
 
 
 def main():

@@ -1,96 +1,136 @@
 `timescale 1ns / 1ps
 
-// Bench instrument of the cal bench, not part of the design. Once CAL has
-// fallen it bisects the trip point of each comparator in turn: the bench
-// offers the quantizer an input of (code - 2^(Bits-1)) steps from that
-// comparator's threshold, the probe reads the decision on the next clock edge
-// and clears the bit under test when it is 1.
+// Bench instrument of the cal bench, not part of the design. It bisects the
+// trip point of each comparator in turn at that comparator's own threshold,
+// twice: first at the reset trim code with CAL held low, then again once
+// gemsig_ctrl has calibrated. The bench offers the quantizer an input of
+// (code - middle) steps from the threshold, with a coarse step and fewer bits
+// before the trim and a fine step after it. The probe reads the decision on
+// the next clock edge and clears the bit under test when it is 1.
 module cal_probe #(
   parameter int Bits = 5,
-  parameter int SettleCycles = 3
+  parameter int UntrimmedBits = 4,
+  parameter int SettleCycles = 2
 ) (
   input  logic            clk,
-  input  logic            rst_n,
+  input  logic            start_n,
   input  logic            cal,
   input  logic [14:0]     cmp,
   output logic            active,
+  output logic            trimmed,
+  output logic            release_n,
   output logic [3:0]      index,
   output logic [Bits-1:0] code
 );
 
   localparam logic [Bits-1:0] Middle = 1 << (Bits - 1);
+  localparam logic [Bits-1:0] UntrimmedMiddle = 1 << (UntrimmedBits - 1);
 
+  typedef enum logic [2:0] {Settle, Untrimmed, Calibrate, Wait, Trimmed, Finished} state_t;
+
+  state_t          state;
   logic [Bits-1:0] probe;
-  logic [3:0] wait_count;
-  logic       finished;
+  logic [3:0]      wait_count;
+  logic            last;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      active     <= 1'b0;
-      finished   <= 1'b0;
+  assign active  = (state == Untrimmed) || (state == Trimmed);
+  assign trimmed = (state == Trimmed);
+  assign last    = probe[0] && (index == 4'd14);
+
+  always_ff @(posedge clk or negedge start_n)
+    if (!start_n) begin
+      state      <= Settle;
+      release_n  <= 1'b0;
       wait_count <= '0;
       index      <= '0;
-      code       <= Middle;
-      probe      <= Middle;
-    end else if (!active && !finished && !cal) begin
-      wait_count <= wait_count + 4'd1;
-      if (wait_count == SettleCycles - 1) active <= 1'b1;
-    end else if (active) begin
-      if (cmp[index]) code <= code & ~probe | (probe >> 1);
-      else            code <= code | (probe >> 1);
-      probe <= probe >> 1;
-      if (probe[0]) begin
-        code  <= Middle;
-        probe <= Middle;
-        if (index == 4'd14) begin
-          active   <= 1'b0;
-          finished <= 1'b1;
-        end else begin
-          index <= index + 4'd1;
+      code       <= UntrimmedMiddle;
+      probe      <= UntrimmedMiddle;
+    end else begin
+      case (state)
+        Settle, Wait: begin
+          wait_count <= wait_count + 4'd1;
+          if (wait_count == SettleCycles - 1) begin
+            wait_count <= '0;
+            if (state == Settle) state <= Untrimmed;
+            else                 state <= Trimmed;
+          end
         end
-      end
+
+        Untrimmed, Trimmed: begin
+          if (cmp[index]) code <= code & ~probe | (probe >> 1);
+          else            code <= code | (probe >> 1);
+          probe <= probe >> 1;
+          if (probe[0]) begin
+            code  <= (state == Untrimmed && !last) ? UntrimmedMiddle : Middle;
+            probe <= (state == Untrimmed && !last) ? UntrimmedMiddle : Middle;
+            index <= last ? 4'd0 : index + 4'd1;
+          end
+          if (last && state == Untrimmed) begin
+            state     <= Calibrate;
+            release_n <= 1'b1;
+          end
+          if (last && state == Trimmed) state <= Finished;
+        end
+
+        // gemsig_ctrl holds cal high from its reset until the search ends
+        Calibrate: if (!cal) state <= Wait;
+
+        default: ;
+      endcase
     end
 
 endmodule
 
-// d_cosim top of the cal bench: the design's own wrapper, with the probe's
-// active, index0 to index3 and code0 to code4 as a fourth output port
+// d_cosim top of the cal bench: the design's own wrapper behind the probe,
+// which releases its reset and holds CAL low while it measures the untrimmed
+// comparators. The probe's active, trimmed, release_n, index0 to index3 and
+// code0 to code(Bits-1) form a fourth output port.
 module cal_bench_cosim (
   input  logic [0:16] inputs,
   output logic [0:31] outputs_0,
   output logic [0:31] outputs_1,
   output logic [0:16] outputs_2,
-  output logic [0:9]  outputs_3
+  output logic [0:11] outputs_3
 );
 
   logic        active;
+  logic        trimmed;
+  logic        release_n;
   logic [3:0]  index;
   logic [4:0]  code;
   logic [14:0] cmp;
+  logic [0:16] controller_inputs;
+  logic [0:16] controller_outputs;
 
   for (genvar k = 0; k < 15; k++) begin : comparator
     assign cmp[k] = inputs[2 + k];
   end
 
+  assign controller_inputs = {inputs[0], inputs[1] & release_n, inputs[2:16]};
+
   gemsig_ctrl_cosim controller (
-    .inputs    (inputs),
+    .inputs    (controller_inputs),
     .outputs_0 (outputs_0),
     .outputs_1 (outputs_1),
-    .outputs_2 (outputs_2)
+    .outputs_2 (controller_outputs)
   );
 
-  // outputs_2 bit 11 is cal (output node 75)
+  // controller_outputs bit 11 is cal (output node 75)
   cal_probe probe (
-    .clk    (inputs[0]),
-    .rst_n  (inputs[1]),
-    .cal    (outputs_2[11]),
-    .cmp    (cmp),
-    .active (active),
-    .index  (index),
-    .code   (code)
+    .clk       (inputs[0]),
+    .start_n   (inputs[1]),
+    .cal       (controller_outputs[11]),
+    .cmp       (cmp),
+    .active    (active),
+    .trimmed   (trimmed),
+    .release_n (release_n),
+    .index     (index),
+    .code      (code)
   );
 
-  assign outputs_3 = {active, index[0], index[1], index[2], index[3],
+  assign outputs_2 = {controller_outputs[0:10], controller_outputs[11] & release_n, controller_outputs[12:16]};
+
+  assign outputs_3 = {active, trimmed, release_n, index[0], index[1], index[2], index[3],
                       code[0], code[1], code[2], code[3], code[4]};
 
 endmodule

@@ -84,3 +84,89 @@ now covers the finding. Where that bench is not built yet, the item is listed in
      - Trim levels sit at odd half steps, and each dac_unit switches its references
        break-before-make from both latch outputs, so an unresolved latch enables neither reference.
      - modulator bench
+
+Review of the first cut and of the revised quantizer
+----------------------------------------------------
+
+The first cut's figures were read, and the quantizer was revised. The revised plan was then reviewed
+by hand calculation from the specification and the plan, with no circuit simulation. Each finding
+below changed the plan where a fix is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R10
+     - After a trim at VCM the outer comparators of the array kept 14 to 25 mV (7 to 8% of their
+       threshold) against about 1 mV at the centre, because the other fourteen comparators kick the
+       shared adder node and taps while one decides near its threshold (measured, cal bench, 10
+       seeds at tt, ss and ff).
+     - serious
+     - A static, cascoded differential-difference preamplifier is placed ahead of each StrongARM
+       latch, with the threshold pair alike and at the same common mode as the signal pair. The
+       cal bench drives the quantizer through the real adder cell.
+     - cal bench (offset)
+   * - R11
+     - A trim on the StrongARM's integration nodes follows I_D/g_m, so the step ran from 2.12 mV
+       at ss -40 C to 3.44 mV at ff 85 C (measured, trim bench).
+     - serious
+     - The trim acts on the sampled threshold nodes, so the step is 4·C_u·V_t/C_node, a ratio of
+       MIM capacitors and reference resistors.
+     - trim bench (trim_range, trim_step)
+   * - R12
+     - The step formula was a factor of 4 off and a half-unit search capacitor gave a quarter step,
+       which leaves up to three quarters of a step after the search.
+     - serious
+     - Formula corrected. The search shift is one whole unit a side moving by V_t, half a step.
+     - trim bench (residual after a search at 0, ±1/4 and ±1/2 step)
+   * - R13
+     - Fifteen switching banks draw about 1 µA from the trim levels, a 5% droop through the main
+       ladder that follows the R and MIM corners, so the array's reach falls to about 29 mV.
+     - serious
+     - V_t+, V_t- and their midpoint come from their own decoupled divider at about 0.5 mA.
+     - trim bench, with the trim levels loaded as fifteen banks load them
+   * - R14
+     - The preamplifier output swings by about 0.47 V a side between p2 and the trip point at the
+       outermost comparator, which couples about 1 mV a side onto the floating threshold node
+       through C_gd, invisible to a calibration at VCM.
+     - serious
+     - Both input pairs are cascoded.
+     - trim bench (outer trip error under normal clocking), cal bench
+   * - R15
+     - The residual-offset budget was added up wrongly and left out the systematic gain ratio,
+       about 4.8 mV in all.
+     - serious
+     - Reallocated: half a step 1.0 mV, systematic ratio 0.15% (0.3 mV), random ratio σ 0.3%
+       (about 1.35 mV, worst of 20), sampling and coupling 0.5 mV, 3.15 mV in all.
+     - cal bench (offset), datasheet budget table
+   * - R16
+     - The CPU budget had no basis. 12 minutes for 175 cycles is 4.1 s a cycle against the 6.6 s
+       measured, before the revision adds devices, and the first cut's CI took 82 minutes.
+     - serious
+     - A 20-cycle run at ss is timed before and after the comparator change, the modulator run is
+       held to 20 CPU minutes, the cal run to 4, and CI to 45 minutes on 8 cores.
+     - doc/cpu_time.rst, CI time in each closing note
+   * - R17
+     - The preamplifier inputs add about 0.7 pF to C_p, so g falls to about 0.18 and the
+       quantizer's gain to 0.77 with the ladder unchanged, about 2 dB of SQNR.
+     - minor
+     - The ladder's tap spacing follows the g measured on the schematic at tt.
+     - modulator bench (tracking)
+   * - R18
+     - An overdrive of 0.35 V leaves the tail node near 0 V at ss -40 C, where the lvt threshold
+       is near 0.54 V.
+     - minor
+     - Overdrive 0.2 to 0.25 V with current-source loads. The comparators' common mode may sit
+       above VCM, with the adder's top-plate reset and the taps' centre equal.
+     - trim and cal benches at ss -40 C
+   * - R19
+     - The latch fires 1.2 ns after p1 falls and the adder's top plates are reset when p2 rises,
+       so a decision has 2.3 ns, and the first cut's slowest took 4.06 ns at ss -40 C.
+     - serious
+     - The latch resolves before p2 rises at ss -40 C, or the top-plate reset moves to p2d.
+     - trim bench (decision time at ss -40 C), modulator bench at ss

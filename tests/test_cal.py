@@ -83,75 +83,88 @@ def test_adder_gain_garbled(thresholds):
 
 # synthetic cal record
 # comparator k fires 52 ns after each clock edge and trips at its threshold
-# plus an offset: the untrimmed one while CAL is high (threshold pair at
-# VCM), the trimmed one after. The probe bisects as the bench instrument does.
+# plus an offset, the untrimmed one before the search and the trimmed one
+# after it. The probe bisects as the bench instrument does.
 GAIN = 0.2213
 THRESHOLDS_MV = (np.arange(15) - 7) * 125.0 * GAIN
 UNTRIMMED_MV = np.array([3.1, -17.4, 8.8, 0.6, -5.5, 22.3, -9.9, 1.7, 12.2, -0.8, -26.1, 4.4, 6.6, -2.2, 15.0])
 TRIMMED_MV = np.array([0.4, -1.1, 0.9, -0.3, 1.3, -0.6, 0.2, 2.6, -0.9, 0.7, -1.8, 1.1, -0.2, 0.5, -1.4])
-# half the probe step, plus round-off
-RESOLUTION_MV = 500 * cal.PROBE_STEP + 0.01
-REACH_MV = 1e3 * cal.PROBE_STEP * (1 << (cal.PROBE_BITS - 1))
+# half a probe step, plus round-off
+TRIMMED_RESOLUTION_MV = 500 * cal.TRIMMED_STEP + 0.01
+UNTRIMMED_RESOLUTION_MV = 500 * cal.UNTRIMMED_STEP + 0.01
+MIDDLE = 1 << (cal.PROBE_BITS - 1)
+UNTRIMMED_MIDDLE = 1 << (cal.UNTRIMMED_BITS - 1)
+TRIMMED_REACH_MV = 1e3 * cal.TRIMMED_STEP * MIDDLE
 
 CODES = [16, 24, 11, 15, 19, 5, 21, 15, 9, 16, 29, 13, 12, 17, 8]
 FIRE = 52e-9
 
 
-def ramp(plan, time):
-    corners = np.array(plan["points"])
-    return np.interp(time, corners[:, 0], corners[:, 1])
-
-
 def write_record(folder, plan, untrimmed_mv=UNTRIMMED_MV, trimmed_mv=TRIMMED_MV, stop=None,
-                 cal_cycles=22, probe_bits=cal.PROBE_BITS):
+                 cal_cycles=22, probe_bits=cal.PROBE_BITS, cal_high_in_probe=False):
     stop = plan["stop"] if stop is None else stop
     cycles = int(round((plan["stop"] - cal.FIRST_EDGE) / cal.PERIOD))
-    release = int((plan["release"] - cal.FIRST_EDGE) // cal.PERIOD)
-    cal_fall = cal.edge(release + cal_cycles) + 1e-9
-    probe_start = release + cal_cycles + 1 + cal.PROBE_SETTLE_CYCLES
+    release = int(round((plan["release"] - cal.FIRST_EDGE) / cal.PERIOD))
+    cal_fall = release + cal_cycles
+    untrimmed_first = int(round((plan["untrimmed"][0] - cal.FIRST_EDGE) / cal.PERIOD))
+    trimmed_first = cal_fall + 1 + cal.SETTLE_CYCLES
 
     time = np.arange(0.0, stop, 1e-9)
     since = np.mod(time - cal.FIRST_EDGE, cal.PERIOD)
     started = time >= cal.FIRST_EDGE
     clock = np.where(started & (since < cal.PERIOD / 2), VDD, 0.0)
     latch = np.where(started & (since >= FIRE), VDD, 0.0)
-    mode = np.where(time < cal_fall, VDD, 0.0)
-    differential = ramp(plan, time)
+    released = np.where(time >= cal.edge(release) + 1e-9, VDD, 0.0)
+    mode = np.where((time >= cal.edge(release) + 1e-9) & (time < cal.edge(cal_fall) + 1e-9), VDD, 0.0)
+    differential = np.zeros(time.size)
     active = np.zeros(time.size)
+    phase = np.zeros(time.size)
     index = np.zeros((4, time.size))
     outputs = np.zeros((15, time.size))
 
-    middle = 1 << (cal.PROBE_BITS - 1)
-    comparator, probe, code, decision = 0, middle, middle, False
+    sweeps = {}
+    for first, trimmed, bits in ((untrimmed_first, False, cal.UNTRIMMED_BITS), (trimmed_first, True, probe_bits)):
+        for n in range(15 * bits):
+            sweeps[first + n] = (n // bits, n % bits, trimmed)
+
+    code = probe = MIDDLE
+    decision = False
     for n in range(cycles + 1):
         cycle = (time >= cal.edge(n) + 1e-9) & (time < cal.edge(n + 1) + 1e-9)
-        step = n - probe_start
-        if 0 <= step < 15 * probe_bits and comparator < 15:
-            if step % probe_bits == 0:
-                comparator, probe, code = step // probe_bits, middle, middle
+        if n in sweeps:
+            comparator, bit, trimmed = sweeps[n]
+            middle = MIDDLE if trimmed else UNTRIMMED_MIDDLE
+            if bit == 0:
+                code = probe = middle
             else:
                 code = (code & ~probe if decision else code) | (probe >> 1)
                 probe >>= 1
-            offered = 1e-3 * THRESHOLDS_MV[comparator] + (code - middle) * cal.PROBE_STEP
-            differential[cycle] += offered
+            step = cal.TRIMMED_STEP if trimmed else cal.UNTRIMMED_STEP
+            differential[cycle] = 1e-3 * THRESHOLDS_MV[comparator] + (code - middle) * step
             active[cycle] = VDD
-            for bit in range(4):
-                index[bit, cycle] = VDD * ((comparator >> bit) & 1)
+            phase[cycle] = VDD if trimmed else 0.0
+            if cal_high_in_probe:
+                mode[cycle] = VDD
+            for b in range(4):
+                index[b, cycle] = VDD * ((comparator >> b) & 1)
         fire = cal.edge(n) + FIRE
         if fire >= stop:
             break
         level = np.interp(fire, time, differential)
         held = (time >= fire + 3e-9) & (time < fire + cal.PERIOD + 3e-9)
+        after_search = n > cal_fall
         for k in range(15):
-            trip = 1e-3 * (untrimmed_mv[k] if fire < cal_fall else THRESHOLDS_MV[k] + trimmed_mv[k])
-            outputs[k, held] = VDD if level > trip else 0.0
-        if 0 <= step < 15 * probe_bits:
-            decision = level > 1e-3 * (THRESHOLDS_MV[comparator] + trimmed_mv[comparator])
+            offset = trimmed_mv[k] if after_search else untrimmed_mv[k]
+            outputs[k, held] = VDD if level > 1e-3 * (THRESHOLDS_MV[k] + offset) else 0.0
+        if n in sweeps:
+            comparator = sweeps[n][0]
+            decision = outputs[comparator][np.searchsorted(time, fire + 4e-9)] > VDD / 2
 
     columns = {"time": time, "v(clk)": clock, "v(lat)": latch, "v(cal)": mode,
-               "v(inp)": 0.9 + differential / 2, "v(inn)": 0.9 - differential / 2, "v(probe_active)": active}
-    for bit in range(4):
-        columns["v(probe_index%d)" % bit] = index[bit]
+               "v(yp)": 0.9 + differential / 2, "v(yn)": 0.9 - differential / 2,
+               "v(probe_active)": active, "v(probe_trimmed)": phase, "v(probe_release)": released}
+    for b in range(4):
+        columns["v(probe_index%d)" % b] = index[b]
     for k in range(15):
         columns["v(q%d)" % k] = outputs[k]
     for k in range(15):
@@ -159,10 +172,9 @@ def write_record(folder, plan, untrimmed_mv=UNTRIMMED_MV, trimmed_mv=TRIMMED_MV,
     np.savetxt(os.path.join(folder, "cal.txt"), np.column_stack(list(columns.values())),
                header=" ".join(columns), comments="", fmt="%.9g")
 
-    finals = ["final_trim%d" % n for n in range(75)]
-    levels = [VDD * ((CODES[n // 5] >> (n % 5)) & 1) for n in range(75)]
     with open(os.path.join(folder, "trim.txt"), "w") as handle:
-        handle.write(" ".join(finals) + "\n" + " ".join("%g" % level for level in levels) + "\n")
+        for n in range(75):
+            handle.write("final_trim%d = %e\n" % (n, VDD * ((CODES[n // 5] >> (n % 5)) & 1)))
 
 
 @pytest.fixture(scope="module")
@@ -178,60 +190,68 @@ def record(tmp_path_factory, plan):
 
 
 def test_schedule(plan):
-    times = [point[0] for point in plan["points"]]
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
     start, stop = plan["untrimmed"]
-    firing = start + cal.PERIOD * (np.arange(round((stop - start) / cal.PERIOD)) + 0.52)
-    values = ramp(plan, firing)
-    assert values.min() < -40e-3 and values.max() > 40e-3
-    assert np.all(np.diff(values) > 0)
-    assert stop < plan["release"] < plan["probe"][0]
-    release = int((plan["release"] - cal.FIRST_EDGE) // cal.PERIOD)
-    assert plan["probe"][0] == pytest.approx(cal.edge(release + cal.SEARCH_CYCLES))
-    assert (plan["stop"] - plan["probe"][0]) / cal.PERIOD >= 15 * cal.PROBE_BITS + cal.PROBE_SETTLE_CYCLES + 1
-    assert ramp(plan, np.array([plan["release"], plan["stop"]])) == pytest.approx([0.0, 0.0])
-    assert (plan["stop"] - cal.FIRST_EDGE) / cal.PERIOD <= 125
+    assert (stop - start) / cal.PERIOD == pytest.approx(15 * cal.UNTRIMMED_BITS)
+    assert stop == pytest.approx(plan["release"])
+    assert plan["trimmed"][0] == pytest.approx(plan["release"] + (cal.SYNC_CYCLES + cal.SEARCH_CYCLES + 1 + cal.SETTLE_CYCLES) * cal.PERIOD)
+    assert (plan["trimmed"][1] - plan["trimmed"][0]) / cal.PERIOD == pytest.approx(15 * cal.PROBE_BITS)
+    assert plan["stop"] > plan["trimmed"][1]
+    assert cal.FIRST_EDGE < cal.START < cal.edge(1)
+    assert (plan["stop"] - cal.FIRST_EDGE) / cal.PERIOD <= 165
 
 
 def test_measure_known_offsets(record, plan):
     figures, details = cal.measure(record, VDD, plan)
-    assert details["trimmed_mv"] == pytest.approx(TRIMMED_MV, abs=RESOLUTION_MV)
-    assert details["untrimmed_mv"] == pytest.approx(UNTRIMMED_MV, abs=3.01)
+    assert details["trimmed_mv"] == pytest.approx(TRIMMED_MV, abs=TRIMMED_RESOLUTION_MV)
+    assert details["untrimmed_mv"] == pytest.approx(UNTRIMMED_MV, abs=UNTRIMMED_RESOLUTION_MV)
     assert details["threshold_mv"] == pytest.approx(THRESHOLDS_MV, abs=1e-4)
     assert details["code"] == CODES
     assert details["gain"] == pytest.approx(GAIN, rel=1e-6)
     assert details["cal_cycles"] == 22
-    assert figures["offset_mv"] == pytest.approx(2.6, abs=RESOLUTION_MV)
-    assert figures["offset_untrimmed_mv"] == pytest.approx(26.1, abs=3.01)
+    assert figures["offset_mv"] == pytest.approx(2.6, abs=TRIMMED_RESOLUTION_MV)
+    assert figures["offset_untrimmed_mv"] == pytest.approx(26.1, abs=UNTRIMMED_RESOLUTION_MV)
     assert figures["offset_input_mv"] == pytest.approx(figures["offset_mv"] / details["gain"], rel=1e-9)
     assert figures["offset_untrimmed_input_mv"] == pytest.approx(figures["offset_untrimmed_mv"] / details["gain"], rel=1e-9)
+
+
+def test_measure_sign(tmp_path, plan):
+    write_record(str(tmp_path), plan, untrimmed_mv=-UNTRIMMED_MV, trimmed_mv=-TRIMMED_MV)
+    _, details = cal.measure(str(tmp_path), VDD, plan)
+    assert details["trimmed_mv"][7] == pytest.approx(-2.6, abs=TRIMMED_RESOLUTION_MV)
+    assert details["untrimmed_mv"][10] == pytest.approx(26.1, abs=UNTRIMMED_RESOLUTION_MV)
 
 
 def test_measure_worst_in_either_order(tmp_path, plan):
     write_record(str(tmp_path), plan, untrimmed_mv=-UNTRIMMED_MV[::-1], trimmed_mv=-TRIMMED_MV[::-1])
     figures, details = cal.measure(str(tmp_path), VDD, plan)
-    assert details["trimmed_mv"] == pytest.approx(-TRIMMED_MV[::-1], abs=RESOLUTION_MV)
-    assert details["untrimmed_mv"] == pytest.approx(-UNTRIMMED_MV[::-1], abs=3.01)
-    assert figures["offset_mv"] == pytest.approx(2.6, abs=RESOLUTION_MV)
-    assert figures["offset_untrimmed_mv"] == pytest.approx(26.1, abs=3.01)
+    assert details["trimmed_mv"] == pytest.approx(-TRIMMED_MV[::-1], abs=TRIMMED_RESOLUTION_MV)
+    assert details["untrimmed_mv"] == pytest.approx(-UNTRIMMED_MV[::-1], abs=UNTRIMMED_RESOLUTION_MV)
+    assert figures["offset_mv"] == pytest.approx(2.6, abs=TRIMMED_RESOLUTION_MV)
+    assert figures["offset_untrimmed_mv"] == pytest.approx(26.1, abs=UNTRIMMED_RESOLUTION_MV)
 
 
 def test_measure_out_of_reach(tmp_path, plan):
     trimmed = TRIMMED_MV.copy()
-    trimmed[4] = REACH_MV + 1.0
-    trimmed[9] = -REACH_MV - 0.5
+    trimmed[4] = TRIMMED_REACH_MV + 1.0
+    trimmed[9] = -TRIMMED_REACH_MV - 0.5
     write_record(str(tmp_path), plan, trimmed_mv=trimmed)
-    with pytest.raises(MeasureError, match="2 comparators .* comparator 4"):
+    with pytest.raises(MeasureError, match="2 trip points .* comparator 4"):
         cal.measure(str(tmp_path), VDD, plan)
     record = (tmp_path / "offsets.txt").read_text().splitlines()
-    assert record[5].split()[0] == "4" and record[5].split()[2] == "nan"
-    assert float(record[1].split()[2]) == pytest.approx(TRIMMED_MV[0], abs=RESOLUTION_MV)
+    assert record[5].split()[0] == "4" and record[5].split()[4] == "nan"
+    assert float(record[1].split()[4]) == pytest.approx(TRIMMED_MV[0], abs=TRIMMED_RESOLUTION_MV)
     assert "comparator 9" in record[-1]
 
 
 def test_measure_short_probe(tmp_path, plan):
     write_record(str(tmp_path), plan, probe_bits=cal.PROBE_BITS - 1)
     with pytest.raises(MeasureError, match="probe spent"):
+        cal.measure(str(tmp_path), VDD, plan)
+
+
+def test_measure_cal_high_while_probing(tmp_path, plan):
+    write_record(str(tmp_path), plan, cal_high_in_probe=True)
+    with pytest.raises(MeasureError, match="CAL was high"):
         cal.measure(str(tmp_path), VDD, plan)
 
 
@@ -258,13 +278,35 @@ def test_measure_missing_and_garbled(tmp_path, plan, record):
         cal.measure(str(tmp_path), VDD, plan)
 
 
+def finals_text(levels):
+    return "".join("final_trim%d = %s\n" % (n, level) for n, level in enumerate(levels))
+
+
+def test_read_codes(tmp_path):
+    levels = ["0.000000e+00"] * 75
+    levels[5] = levels[9] = "1.800000e+00"
+    (tmp_path / "trim.txt").write_text(finals_text(levels))
+    codes = cal.read_codes(str(tmp_path / "trim.txt"), VDD)
+    assert codes[1] == 17 and codes[0] == 0 and sum(codes) == 17
+
+
 def test_read_codes_mid_rail(tmp_path):
-    finals = ["final_trim%d" % n for n in range(75)]
     levels = ["0"] * 75
     levels[7] = "0.9"
-    (tmp_path / "trim.txt").write_text(" ".join(finals) + "\n" + " ".join(levels) + "\n")
+    (tmp_path / "trim.txt").write_text(finals_text(levels))
     with pytest.raises(MeasureError, match="mid-rail"):
         cal.read_codes(str(tmp_path / "trim.txt"), VDD)
+
+
+def test_read_codes_missing_and_garbled(tmp_path):
+    (tmp_path / "trim.txt").write_text(finals_text(["0"] * 74))
+    with pytest.raises(MeasureError, match="trim74"):
+        cal.read_codes(str(tmp_path / "trim.txt"), VDD)
+    (tmp_path / "trim.txt").write_text(finals_text(["0"] * 74 + ["high"]))
+    with pytest.raises(MeasureError, match="line 75"):
+        cal.read_codes(str(tmp_path / "trim.txt"), VDD)
+    with pytest.raises(MeasureError, match="cannot read"):
+        cal.read_codes(str(tmp_path / "none.txt"), VDD)
 
 
 def test_check_log():
@@ -281,12 +323,14 @@ def test_deck(plan):
     assert lines[0].startswith("* ")
     assert ".include /project/spice/quantizer.spice" in lines
     quantizer = next(line.split() for line in lines if line.startswith("xq "))
-    assert len(quantizer) == 1 + 8 + 75 + 30 + 2 + 1
     assert quantizer[1:3] == ["vpwr", "0"] and quantizer[-1] == "quantizer"
+    assert quantizer[3:5] == ["yp", "yn"]
     assert "vdd" not in quantizer
+    adder = next(line.split() for line in lines if line.startswith("xadder "))
+    assert adder[1:9] == ["inp", "inn", "x1p", "x1n", "x2p", "x2n", "yp", "yn"]
     controller = next(line for line in lines if line.startswith("actrl "))
     inputs, outputs = [group.split("]")[0].split() for group in controller.split("[")[1:3]]
-    assert inputs[:3] == ["d_clk", "d_rst_n", "d_cmp0"]
-    assert len(inputs) == 17 and len(outputs) == 75 + 2 + 4 + 1 + 4 + cal.PROBE_BITS
+    assert inputs[:3] == ["d_clk", "d_start", "d_cmp0"]
+    assert len(inputs) == 17 and len(outputs) == 75 + 2 + 4 + 3 + 4 + cal.PROBE_BITS
     assert 'sim_args=["cal_bench.vvp"]' in text
     assert "set num_threads=1" in lines and "set xtrtol=7" in lines

@@ -1,0 +1,102 @@
+Crossed corners
+===============
+
+The locked corners move process, supply, temperature and the passives together (tt 1.8 V 27 C;
+ss 1.71 V -40 C with high R and C; ff 1.89 V 85 C with low R and C). The specification's ranges
+also allow crossings of them, so each block's shortest bench is run once at the crossings below,
+outside CI, from benches/crossed.toml. That configuration repeats the benches of
+signoff/gemsig.toml at corners of its own and holds no locked row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperatures
+     - R and C
+   * - ss_hv (slow and cold at the high supply)
+     - ss
+     - 1.89 V
+     - -40 C
+     - high
+   * - ff_lv (fast and hot at the low supply)
+     - ff
+     - 1.71 V
+     - 85 C
+     - low
+   * - ss_lowrc (passives against slow transistors)
+     - ss
+     - 1.71 V
+     - -40 C, 85 C
+     - low
+   * - ff_highrc (passives against fast transistors)
+     - ff
+     - 1.89 V
+     - -40 C, 85 C
+     - high
+
+Each point was run as `signoff sim benches/crossed.toml BENCH --corner CROSSING --at temp=T`;
+`make crossed` runs them all.
+
+First integrator
+----------------
+
+The ota and settle benches of the first integrator, on the schematic, run on 2026-12-20 on commit
+4f43d8a (the first cut's integ1, which the layout draws).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Temperature
+     - OTA1 gain (dB)
+     - OTA1 phase margin (deg)
+     - OTA2 phase margin (deg)
+     - CM phase margin (deg)
+     - Settling (ns)
+   * - ss_hv
+     - -40 C
+     - 59.67
+     - 86.71
+     - 88.60
+     - 87.96
+     - 17.68
+   * - ff_lv
+     - 85 C
+     - 57.26
+     - 85.42
+     - 87.60
+     - 87.97
+     - 16.45
+   * - ss_lowrc
+     - -40 C
+     - 58.95
+     - 90.98
+     - 100.47
+     - 91.65
+     - 16.18
+   * - ss_lowrc
+     - 85 C
+     - 58.55
+     - 86.82
+     - 91.87
+     - 88.00
+     - 17.48
+   * - ff_highrc
+     - -40 C
+     - 58.41
+     - 86.04
+     - 87.16
+     - 88.20
+     - 17.20
+   * - ff_highrc
+     - 85 C
+     - 58.05
+     - 86.24
+     - 87.51
+     - 88.47
+     - 19.06
+
+Every figure meets its row (gain at least 50 dB, phase margins at least 60 and 45 degrees,
+settling within 40 ns), so no crossing of the first integrator is kept as a row.
