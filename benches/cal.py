@@ -26,11 +26,11 @@ ADDER_GAIN = 0.21
 INPUT_RESISTANCE = 50
 INTEGRATOR_RESISTANCE = 500
 
-# probe: bisection at each comparator's own threshold, coarse before the trim
-PROBE_BITS = 5
-UNTRIMMED_BITS = 4
-UNTRIMMED_STEP = 4e-3
-TRIMMED_STEP = 0.5e-3
+# probe: 4-bit bisection at each comparator's own threshold, levels at odd half steps,
+# coarse before the trim (reach 45 mV) and fine after it (reach 4.5 mV)
+PROBE_BITS = 4
+UNTRIMMED_STEP = 6e-3
+TRIMMED_STEP = 0.6e-3
 SETTLE_CYCLES = 2
 SYNC_CYCLES = 2
 SEARCH_CYCLES = 20
@@ -58,7 +58,7 @@ def edge(cycle):
 def schedule():
     """Cycle plan of the probe, which times itself from the first clock edge after START."""
     untrimmed = SETTLE_CYCLES
-    release = untrimmed + COMPARATORS * UNTRIMMED_BITS
+    release = untrimmed + COMPARATORS * PROBE_BITS
     cal_fall = release + SYNC_CYCLES + SEARCH_CYCLES
     trimmed = cal_fall + 1 + SETTLE_CYCLES
     sweep = COMPARATORS * PROBE_BITS
@@ -98,8 +98,7 @@ def deck(header, netlist, root, vdd, plan):
                         for k in range(COMPARATORS))
     step = "({coarse} + ({fine} - {coarse}) * v(probe_trimmed) / {vdd})".format(
         coarse=UNTRIMMED_STEP, fine=TRIMMED_STEP, vdd=vdd)
-    middle = "({coarse} + {extra} * v(probe_trimmed) / {vdd})".format(
-        coarse=1 << (UNTRIMMED_BITS - 1), extra=(1 << (PROBE_BITS - 1)) - (1 << (UNTRIMMED_BITS - 1)), vdd=vdd)
+    middle = (1 << (PROBE_BITS - 1)) - 0.5
     offered = "v(probe_active) / {vdd} * (v(centre) + {step} * (({code}) / {vdd} - {middle}))".format(
         vdd=vdd, step=step, code=level(code), middle=middle)
     filters = "\n".join(
@@ -290,7 +289,7 @@ def measure(folder, vdd, plan):
         raise cv.MeasureError("calibration took %d cycles" % cal_cycles)
 
     untrimmed, thresholds, missed = probe_offsets(table, vdd, (plan["untrimmed"][0], release), False, "untrimmed",
-                                                 UNTRIMMED_BITS)
+                                                 PROBE_BITS)
     trimmed, _, missed_trimmed = probe_offsets(table, vdd, (falls[0], plan["stop"]), True, "trimmed", PROBE_BITS)
     missed += missed_trimmed
 

@@ -4,12 +4,11 @@
 // trip point of each comparator in turn at that comparator's own threshold,
 // twice: first at the reset trim code with CAL held low, then again once
 // gemsig_ctrl has calibrated. The bench offers the quantizer an input of
-// (code - middle) steps from the threshold, with a coarse step and fewer bits
-// before the trim and a fine step after it. The probe reads the decision on
+// (code - 2^(Bits-1) + 1/2) steps from the threshold, with a coarse step
+// before the trim and a fine one after it. The probe reads the decision on
 // the next clock edge and clears the bit under test when it is 1.
 module cal_probe #(
-  parameter int Bits = 5,
-  parameter int UntrimmedBits = 4,
+  parameter int Bits = 4,
   parameter int SettleCycles = 2
 ) (
   input  logic            clk,
@@ -24,7 +23,6 @@ module cal_probe #(
 );
 
   localparam logic [Bits-1:0] Middle = 1 << (Bits - 1);
-  localparam logic [Bits-1:0] UntrimmedMiddle = 1 << (UntrimmedBits - 1);
 
   typedef enum logic [2:0] {Settle, Untrimmed, Calibrate, Wait, Trimmed, Finished} state_t;
 
@@ -43,8 +41,8 @@ module cal_probe #(
       release_n  <= 1'b0;
       wait_count <= '0;
       index      <= '0;
-      code       <= UntrimmedMiddle;
-      probe      <= UntrimmedMiddle;
+      code       <= Middle;
+      probe      <= Middle;
     end else begin
       case (state)
         Settle, Wait: begin
@@ -61,8 +59,8 @@ module cal_probe #(
           else            code <= code | (probe >> 1);
           probe <= probe >> 1;
           if (probe[0]) begin
-            code  <= (state == Untrimmed && !last) ? UntrimmedMiddle : Middle;
-            probe <= (state == Untrimmed && !last) ? UntrimmedMiddle : Middle;
+            code  <= Middle;
+            probe <= Middle;
             index <= last ? 4'd0 : index + 4'd1;
           end
           if (last && state == Untrimmed) begin
@@ -90,14 +88,14 @@ module cal_bench_cosim (
   output logic [0:31] outputs_0,
   output logic [0:31] outputs_1,
   output logic [0:16] outputs_2,
-  output logic [0:11] outputs_3
+  output logic [0:10] outputs_3
 );
 
   logic        active;
   logic        trimmed;
   logic        release_n;
   logic [3:0]  index;
-  logic [4:0]  code;
+  logic [3:0]  code;
   logic [14:0] cmp;
   logic [0:16] controller_inputs;
   logic [0:16] controller_outputs;
@@ -131,6 +129,6 @@ module cal_bench_cosim (
   assign outputs_2 = {controller_outputs[0:10], controller_outputs[11] & release_n, controller_outputs[12:16]};
 
   assign outputs_3 = {active, trimmed, release_n, index[0], index[1], index[2], index[3],
-                      code[0], code[1], code[2], code[3], code[4]};
+                      code[0], code[1], code[2], code[3]};
 
 endmodule

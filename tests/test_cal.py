@@ -93,8 +93,7 @@ TRIMMED_MV = np.array([0.4, -1.1, 0.9, -0.3, 1.3, -0.6, 0.2, 2.6, -0.9, 0.7, -1.
 TRIMMED_RESOLUTION_MV = 500 * cal.TRIMMED_STEP + 0.01
 UNTRIMMED_RESOLUTION_MV = 500 * cal.UNTRIMMED_STEP + 0.01
 MIDDLE = 1 << (cal.PROBE_BITS - 1)
-UNTRIMMED_MIDDLE = 1 << (cal.UNTRIMMED_BITS - 1)
-TRIMMED_REACH_MV = 1e3 * cal.TRIMMED_STEP * MIDDLE
+TRIMMED_REACH_MV = 1e3 * cal.TRIMMED_STEP * (MIDDLE - 0.5)
 
 CODES = [16, 24, 11, 15, 19, 5, 21, 15, 9, 16, 29, 13, 12, 17, 8]
 FIRE = 52e-9
@@ -123,7 +122,7 @@ def write_record(folder, plan, untrimmed_mv=UNTRIMMED_MV, trimmed_mv=TRIMMED_MV,
     outputs = np.zeros((15, time.size))
 
     sweeps = {}
-    for first, trimmed, bits in ((untrimmed_first, False, cal.UNTRIMMED_BITS), (trimmed_first, True, probe_bits)):
+    for first, trimmed, bits in ((untrimmed_first, False, cal.PROBE_BITS), (trimmed_first, True, probe_bits)):
         for n in range(15 * bits):
             sweeps[first + n] = (n // bits, n % bits, trimmed)
 
@@ -133,14 +132,13 @@ def write_record(folder, plan, untrimmed_mv=UNTRIMMED_MV, trimmed_mv=TRIMMED_MV,
         cycle = (time >= cal.edge(n) + 1e-9) & (time < cal.edge(n + 1) + 1e-9)
         if n in sweeps:
             comparator, bit, trimmed = sweeps[n]
-            middle = MIDDLE if trimmed else UNTRIMMED_MIDDLE
             if bit == 0:
-                code = probe = middle
+                code = probe = MIDDLE
             else:
                 code = (code & ~probe if decision else code) | (probe >> 1)
                 probe >>= 1
             step = cal.TRIMMED_STEP if trimmed else cal.UNTRIMMED_STEP
-            differential[cycle] = 1e-3 * THRESHOLDS_MV[comparator] + (code - middle) * step
+            differential[cycle] = 1e-3 * THRESHOLDS_MV[comparator] + (code - MIDDLE + 0.5) * step
             active[cycle] = VDD
             phase[cycle] = VDD if trimmed else 0.0
             if cal_high_in_probe:
@@ -191,13 +189,13 @@ def record(tmp_path_factory, plan):
 
 def test_schedule(plan):
     start, stop = plan["untrimmed"]
-    assert (stop - start) / cal.PERIOD == pytest.approx(15 * cal.UNTRIMMED_BITS)
+    assert (stop - start) / cal.PERIOD == pytest.approx(15 * cal.PROBE_BITS)
     assert stop == pytest.approx(plan["release"])
     assert plan["trimmed"][0] == pytest.approx(plan["release"] + (cal.SYNC_CYCLES + cal.SEARCH_CYCLES + 1 + cal.SETTLE_CYCLES) * cal.PERIOD)
     assert (plan["trimmed"][1] - plan["trimmed"][0]) / cal.PERIOD == pytest.approx(15 * cal.PROBE_BITS)
     assert plan["stop"] > plan["trimmed"][1]
     assert cal.FIRST_EDGE < cal.START < cal.edge(1)
-    assert (plan["stop"] - cal.FIRST_EDGE) / cal.PERIOD <= 165
+    assert (plan["stop"] - cal.FIRST_EDGE) / cal.PERIOD <= 150
 
 
 def test_measure_known_offsets(record, plan):
