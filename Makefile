@@ -3,6 +3,8 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/sch/%.spice)
+DRAWN_LEAVES := dac_unit tgate ota_fc cmfb_sc
+NETLISTS += $(DRAWN_LEAVES:%=build/sch/%_drawn.spice)
 JOBS ?= $(shell nproc)
 
 CORNER ?= tt
@@ -28,6 +30,12 @@ build/sch/%.spice: cells/%.sch | tools
 	@mkdir -p build/sch $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $< >build/sch/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*, see build/sch/$*.log" >&2; rm -f $@; exit 1; }
+
+# integ1 is drawn, so its leaves lose their estimated wire loads (the ideal capacitors);
+# the copies keep every device and take the suffix _drawn
+build/sch/%_drawn.spice: build/sch/%.spice
+	sed -e '/^C[0-9]/d' -e 's/^\.subckt $* /.subckt $*_drawn /' $< >$@
+	@grep -q '^\.subckt $*_drawn ' $@ || { echo "no subcircuit $*_drawn in $@" >&2; rm -f $@; exit 1; }
 
 include rtl/rtl.mk
 
