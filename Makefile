@@ -13,10 +13,12 @@ T ?= 27
 VIN ?= 0
 SEEDS ?= 10
 CORNERS := tt ss ff
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+EXT_POINTS := tt:27 ss:-40 ff:85
 
-.PHONY: all netlists tools sch cal test unit signoff
+.PHONY: all netlists tools layout ext sch cal test unit signoff
 
-all: netlists cosim
+all: netlists cosim layout
 
 tools:
 	@for tool in xschem ngspice iverilog vvp signoff $(PYTHON); do \
@@ -39,6 +41,29 @@ build/sch/%_drawn.spice: build/sch/%.spice
 
 include rtl/rtl.mk
 
+layout: build/layout/integ1.gds
+
+build/layout/integ1.gds: layout/integ1.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/integ1.tcl </dev/null >build/layout/draw.log 2>&1 || { tail -20 build/layout/draw.log >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/draw.log" >&2; exit 1; }
+
+# drc and lvs with magic and netgen, then the ota and settle benches on the extracted integ1
+ext: netlists layout
+	@mkdir -p build/ext
+	$(MAGIC) layout/check.tcl </dev/null >build/ext/check.log 2>&1 || { tail -20 build/ext/check.log >&2; exit 1; }
+	@grep '^drc_errors = ' build/ext/check.log
+	@grep -q '^drc_errors = 0$$' build/ext/check.log || { echo "integ1 fails drc, see build/ext/check.log" >&2; exit 1; }
+	cat $(DRAWN_LEAVES:%=build/sch/%_drawn.spice) spice/integ1.spice >build/ext/schematic.spice
+	cd build/ext && netgen -batch lvs "integ1.spice integ1_flat" "schematic.spice integ1" ../../layout/netgen_setup.tcl lvs.out >netgen.log 2>&1
+	@grep -q 'Circuits match uniquely' build/ext/lvs.out || { echo "integ1 fails lvs, see build/ext/lvs.out" >&2; exit 1; }
+	@echo "lvs = match"
+	signoff extract signoff/integ1.toml integ1
+	@for point in $(EXT_POINTS); do corner=$${point%%:*}; temp=$${point##*:}; \
+	  signoff sim signoff/gemsig.toml ota --corner $$corner --at temp=$$temp --out build/ext/ota-$$corner || exit 1; \
+	  signoff sim signoff/integ1.toml settle --corner $$corner --at temp=$$temp --out build/ext/settle-$$corner || exit 1; \
+	done
+
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown CORNER '$(CORNER)', use one of: $(CORNERS)" >&2; exit 1;; esac
 
@@ -53,6 +78,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/integ1.toml -j $(JOBS)
 	signoff run signoff/gemsig.toml -j $(JOBS)
 
 test: all unit logic signoff
