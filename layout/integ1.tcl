@@ -4,6 +4,9 @@
 set out build/layout
 file mkdir $out
 cd $out
+
+# start from nothing, since load would read cells left by an earlier run
+foreach old [glob -nocomplain *.mag *.gds] {file delete $old}
 box 0 0 0 0
 units microns
 drc off
@@ -333,11 +336,11 @@ proc dac_rows {refp refn d db} {
         [list ma23n n 0.84 0.15 1 enbb_2 dn vss vss] \
         [list mi1n n 0.42 0.15 1 dn $d vss vss] \
         [list mi2n n 0.42 0.15 1 dbn $db vss vss]]
-    return [list $p_row $n_row]
+    return [list [concat $p_row $n_row]]
 }
 
-# one unit cell: shared nets run as full-height trunks that join when cells are stacked,
-# d and db leave on the left edge, botp and botn on the right edge
+# one unit cell, its p and n devices in one row: shared nets run as full-height trunks that
+# join when cells are stacked, d and db leave on the left edge, botp and botn on the right edge
 proc draw_dac_cell {cell refp refn d db {trunk_x {}} {right_edge 0}} {
     global globals trunk_pitch
     load $cell
