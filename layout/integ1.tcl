@@ -463,7 +463,8 @@ proc cmfb_switches {kind clock1 clock2 body} {
     return $devices
 }
 # the ota's m = 3 is drawn as three copies, each with its own inner nets and a
-# common-centroid input pair (m1 m2 m2 m1)
+# common-centroid input pair (m1 m2 m2 m1); the pair's row comes first, so no channel that
+# carries an output lies next to the summing-node tracks
 set ota_p {}
 set ota_pair {}
 set ota_n {}
@@ -483,7 +484,7 @@ for {set copy 0} {$copy < 3} {incr copy} {
     lappend ota_n [list ${inner}_m10 n 7 0.5 1 ${inner}_botp cmc vss vss]
     lappend ota_n [list ${inner}_m8 n 4 0.3 2 outp vbnc ${inner}_botp vss]
 }
-set core_rows [list $ota_p $ota_pair $ota_n \
+set core_rows [list $ota_pair $ota_p $ota_n \
     [fingers tsp_p p 24 topp p2b fbp vdd] \
     [fingers tsn_p p 24 topn p2b fbn vdd] \
     [concat [fingers tvp_p p 8 topp p1b vcm vdd] [fingers tvn_p p 8 topn p1b vcm vdd] \
@@ -501,7 +502,7 @@ set core_rows [list $ota_p $ota_pair $ota_n \
         {cm_c4 cap 9.85 cm_tn cm_bn}
     }]
 
-set core_top [expr {$stack_bottom - 2.0}]
+set core_top [expr {$stack_bottom - 6.0}]
 lassign [draw_rows $core_rows 0 $core_top] core_terminals core_channels core_bottom
 set core_spans [wire_rows $core_terminals $core_channels]
 
@@ -519,7 +520,7 @@ set x [expr {$x + $trunk_pitch}]
 set seen {}
 dict for {key span} $core_spans {dict lappend seen [lindex $key 1] [lindex $key 0]}
 foreach net [lsort [dict keys $seen]] {
-    set wanted [expr {[llength [dict get $seen $net]] > 1 || $net in $core_ports || $net in $array_nets}]
+    set wanted [expr {[llength [dict get $seen $net]] > 1 || $net in $array_nets}]
     if {$wanted && ![dict exists $core_trunk_x $net]} {
         dict set core_trunk_x $net $x
         set x [expr {$x + $trunk_pitch}]
@@ -649,7 +650,17 @@ foreach net $array_nets {
         dict set full $net [list $by $by]
     }
 }
-set core_channels_of [draw_tracks $core_spans $core_channels $core_trunk_x [concat $core_ports $array_nets] {} $full]
+set core_channels_of [draw_tracks $core_spans $core_channels $core_trunk_x $array_nets {} $full]
+
+# units 2i and 2i+1 sit point-symmetric about the array centre (left columns row i, right
+# columns row 7-i), so a linear gradient cancels after every second thermometer step
+proc dac_place {unit net} {
+    set pair [expr {$unit / 2}]
+    if {$unit % 2 == 0} {
+        return [list [expr {$net eq "botp" ? 0 : 1}] $pair]
+    }
+    return [list [expr {$net eq "botp" ? 7 : 6}] [expr {7 - $pair}]]
+}
 
 # dac bottom plates: out of the stack on metal 2, down the fan-in on metal 3, into the array
 # on metal 2 under the plates of their row
@@ -657,12 +668,7 @@ set row_offset {0 -1.5 1 -0.5 6 0.5 7 1.5}
 set j 0
 foreach exit $bottom_exits {
     lassign $exit k net ey
-    if {$k < 8} {
-        set column [expr {$net eq "botp" ? 0 : 1}]
-    } else {
-        set column [expr {$net eq "botp" ? 7 : 6}]
-    }
-    set row [expr {$k % 8}]
+    lassign [dac_place $k $net] column row
     lassign [unit_centre $column $row] ux uy
     set ty [expr {$uy + [dict get $row_offset $column]}]
     set fx [expr {$fan_x0 + $j * 1.0}]
@@ -683,10 +689,16 @@ foreach net $globals {
         label_at $net m3 $tx [expr {$stack_bottom - 1.0}]
     }
 }
+# a port seen in one channel only keeps a short track with its label, since a track run out
+# to a trunk would couple the summing nodes to the outputs' tracks
 foreach net $core_ports {
-    set channel [lindex [dict get $core_channels_of $net] 0]
-    set ty [dict get [lindex $core_channels $channel] $net]
-    label_at $net m3 [dict get $core_trunk_x $net] $ty
+    set channels [dict get $core_channels_of $net]
+    set ty [dict get [lindex $core_channels [lindex $channels 0]] $net]
+    if {[llength $channels] > 1 || $net in $array_nets || $net in $globals} {
+        label_at $net m3 [dict get $core_trunk_x $net] $ty
+    } else {
+        label_at $net m2 [lindex [dict get $core_spans [list [lindex $channels 0] $net]] 0] $ty
+    }
 }
 writeall force
 gds write integ1.gds
