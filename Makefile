@@ -21,7 +21,7 @@ EXT_POINTS := tt:27 ss:-40 ff:85
 all: netlists cosim layout
 
 tools:
-	@for tool in xschem ngspice iverilog vvp signoff $(PYTHON); do \
+	@for tool in xschem ngspice iverilog vvp signoff magic netgen $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -f "$(XSCHEMRC)" || { echo "missing xschemrc under PDK_ROOT ($(XSCHEMRC))" >&2; exit 1; }
 
@@ -59,9 +59,10 @@ ext: netlists layout
 	@grep -q 'Circuits match uniquely' build/ext/lvs.out || { echo "integ1 fails lvs, see build/ext/lvs.out" >&2; exit 1; }
 	@echo "lvs = match"
 	signoff extract signoff/integ1.toml integ1
-	@for point in $(EXT_POINTS); do corner=$${point%%:*}; temp=$${point##*:}; \
-	  signoff sim signoff/gemsig.toml ota --corner $$corner --at temp=$$temp --out build/ext/ota-$$corner || exit 1; \
-	  signoff sim signoff/integ1.toml settle --corner $$corner --at temp=$$temp --out build/ext/settle-$$corner || exit 1; \
+	@TIMEFORMAT='cpu time %U s (user) + %S s (system)'; \
+	for point in $(EXT_POINTS); do corner=$${point%%:*}; temp=$${point##*:}; \
+	  time signoff sim signoff/gemsig.toml ota --corner $$corner --at temp=$$temp --out build/ext/ota-$$corner || exit 1; \
+	  time signoff sim signoff/integ1.toml settle --corner $$corner --at temp=$$temp --out build/ext/settle-$$corner || exit 1; \
 	done
 
 check-corner:

@@ -52,12 +52,13 @@ temperature, input and mismatch sample that the row names.
 
 That run ended SIGNOFF FAIL on its planted fault alone: tests/faults/ota_cascode_bias.patch then drew the cascode diode at W=2, which left ota1_gain at 50.0 dB at worst, so the row still passed. The patch now draws W=7 (a dropped decimal point), which gave 49.2 dB at tt 27 C and 48.5 dB at ff 85 C in `signoff sim` runs of the ota bench on a patched copy. The whole fault run has not been repeated since.
 
-The first cut is built to the schematic level: every analog block as transistors, the calibration logic, and a bench for every transistor row. The whole modulator converts from power-up on transistors, with gemsig_ctrl in the loop through ngspice's d_cosim. Not built yet are the real-number model and `make model`, the drawn and extracted first integrator with `make ext`, the OpenROAD flow of gemsig_ctrl, and three of the four planted faults. signoff/pending lists them, with every row that is not met and the reason.
+The first cut is built to the schematic level: every analog block as transistors, the calibration logic, and a bench for every transistor row. The whole modulator converts from power-up on transistors, with gemsig_ctrl in the loop through ngspice's d_cosim. The first integrator is drawn (layout/integ1.tcl, described in doc/integ1_layout.md) and judged on its extracted netlist. Not built yet are the real-number model and `make model`, the OpenROAD flow of gemsig_ctrl, and two of the four planted faults. signoff/pending lists them, with every row that is not met and the reason.
 
 ## Use
 
 ```
 make sch CORNER=tt VDD=1.8 T=27 VIN=0.25   # whole modulator from reset at one corner, prints the averaged output code
+make ext                                   # magic drc, netgen lvs and extraction of integ1, then its ota and settle benches
 make test                                  # netlists, cosim build, unit tests, logic tests and signoff run
 ```
 
@@ -65,7 +66,7 @@ make test                                  # netlists, cosim build, unit tests, 
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, xschem with the SKY130 PDK under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off command that judges every row of the specification. Only `SIGNOFF PASS` on the last line of `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which `make test` prints.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic and netgen with the SKY130 PDK under PDK_ROOT, KLayout's Python module (for the layout picture), Python 3 with numpy and pytest, and `signoff`, the sign-off command that judges every row of the specification. Only `SIGNOFF PASS` on the last line of `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which `make test` prints.
 
 ## Tree
 
@@ -75,6 +76,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, xschem with the SKY13
 | spice/ | the SPICE levels integ1, integ2, quantizer and gemsig |
 | rtl/ | gemsig_ctrl, its cosim wrapper and their make rules |
 | benches/ | ngspice decks and bench commands with their measurement code |
+| layout/ | the Magic Tcl script that draws integ1, its check script and the netgen setup |
 | signoff/ | the signoff configuration, the copy of the locked limits, and the pending list |
 | tests/ | unit tests, logic testbenches, cases/, fixtures/ and faults/ (planted bugs) |
 | doc/ | datasheet, design review, design failure notes and run records |
