@@ -1,5 +1,4 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/check.tcl
-# full drc of build/layout/integ1.mag, then a flat extraction to build/ext/integ1.spice
+# full drc of integ1, then a flat extraction to build/ext/integ1.spice
 
 cd build/layout
 load integ1

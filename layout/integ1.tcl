@@ -1,6 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl
-# writes build/layout/integ1.mag and integ1.gds
-
 set out build/layout
 file mkdir $out
 cd $out
@@ -297,7 +294,7 @@ proc draw_tracks {spans channels trunk_x forced edges {full {}}} {
     return $channels_of
 }
 
-# dac unit switches and logic ---------------------------------------------------------
+# dac unit switches and logic
 
 set globals {vinp vinn vrefp vrefn vcm p1d p1db p2d p2db vdd vss}
 
@@ -411,7 +408,7 @@ proc place_cell {cell instance bounds x y} {
     select clear
 }
 
-# first integrator ---------------------------------------------------------------------
+# first integrator
 
 lassign [draw_dac_cell dac_switch vrefp vrefn d db] unit_exits unit_bottom trunk_x right_edge unit_bounds
 lassign [draw_dac_cell dac_switch_vcm vcm vcm vdd vss $trunk_x $right_edge] unit15_exits unit15_bottom - - unit15_bounds
@@ -445,8 +442,8 @@ for {set k 0} {$k < 16} {incr k} {
 set stack_bottom $y
 puts "stack bottom $stack_bottom"
 
-# ota, top-plate and reset switches, cmfb; ota devices carry its m = 3 as fingers, while the
-# short switches are single fingers because the kit staggers their gate contacts
+# ota, top-plate and reset switches, cmfb; the short switches are single fingers, one per
+# unit of m, because the kit staggers the gate contacts of fingers at l = 0.15
 proc fingers {name kind count a gate b body} {
     set devices {}
     for {set i 0} {$i < $count} {incr i} {

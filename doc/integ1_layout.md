@@ -65,14 +65,14 @@ Every port of spice/integ1.spice is labelled in the top cell.
 
 Capacitance only is extracted (parasitics = "c"). The OTA figures come from `signoff sim signoff/gemsig.toml ota --corner CORNER --at temp=T` and the settling from `signoff sim signoff/integ1.toml settle --corner CORNER --at temp=T`, both on build/extracted/integ1.spice. Every other block of these benches (bias, clkgen, integ2, adder) is its schematic.
 
-| Corner | ota1 gain | ota1 phase margin | settling |
-|---|---|---|---|
-| tt, 1.8 V, 27 C | 58.75 dB | 84.1 deg | 23.8 ns |
-| ss, 1.71 V, -40 C | 58.92 dB | 89.2 deg | 25.2 ns |
-| ff, 1.89 V, 85 C | 58.08 dB | 83.7 deg | 22.9 ns |
+| Corner | ota1 gain | ota1 phase margin | settling | settling, schematic |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 58.75 dB | 84.1 deg | 23.8 ns | 16.2 ns |
+| ss, 1.71 V, -40 C | 58.92 dB | 89.2 deg | 25.2 ns | 18.7 ns |
+| ff, 1.89 V, 85 C | 58.08 dB | 83.7 deg | 22.9 ns | 15.8 ns |
 
-The limits are the specification's: at least 50 dB, at least 60 deg and at most 40 ns. `signoff run signoff/integ1.toml` gives the settling over all nine corner and temperature points, worst SETTLE_WORST.
+The limits are the specification's: at least 50 dB, at least 60 deg and at most 40 ns. The schematic column comes from the same command with --schematic, where integ1's leaves carry no estimated wire loads. On the schematic the gain is within 0.03 dB and the phase margin 1 to 4 deg higher. The extracted settling is about 7 ns longer. The extracted wiring adds about 310 fF to each DAC top-plate net (topp, topn), 230 fF to fbp and fbn and 270 fF to outp and outn, mostly in the metal 4 buses below the array, the metal 5 drops and the core trunks, which lowers the feedback factor in p2. `signoff run signoff/integ1.toml` gives the settling over all nine corner and temperature points, worst 28.4 ns at ss 85 C.
 
 ## Known limits
 
-The switch stack is far taller than the array, so the bottom-plate lines of the fan-in are up to about 440 um long, and each bottom plate carries 30 to 50 fF of wiring and coupling to its neighbours. They only load the input and reference switches, which settle within the phase. A denser switch cell, or two stacks on either side of the array, would shorten them.
+The switch stack is far taller than the array, so the bottom-plate lines of the fan-in are up to about 440 um long, and each DAC bottom plate carries 53 to 124 fF of wiring and coupling to its neighbours. They only load the input and reference switches, which settle within the phase. A denser switch cell, or two stacks on either side of the array, would shorten them. The buses that bring the top plates, fbp, fbn, outp and outn to the core carry most of their wiring capacitance, and moving the core next to the array would cut it.
