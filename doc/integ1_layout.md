@@ -71,7 +71,7 @@ Capacitance only is extracted (parasitics = "c"). The OTA figures come from `sig
 | ss, 1.71 V, -40 C | 58.92 dB | 89.2 deg | 25.2 ns | 18.7 ns |
 | ff, 1.89 V, 85 C | 58.08 dB | 83.7 deg | 22.9 ns | 15.8 ns |
 
-The limits are the specification's: at least 50 dB, at least 60 deg and at most 40 ns. The schematic column comes from the same command with --schematic, where integ1's leaves carry no estimated wire loads. On the schematic the gain is within 0.03 dB and the phase margin 1 to 4 deg higher. The extracted settling is about 7 ns longer. The extracted wiring adds about 310 fF to each DAC top-plate net (topp, topn), 230 fF to fbp and fbn and 270 fF to outp and outn, mostly in the metal 4 buses below the array, the metal 5 drops and the core trunks, which lowers the feedback factor in p2. `signoff run signoff/integ1.toml` gives the settling over all nine corner and temperature points, worst 28.4 ns at ss 85 C.
+The limits are the specification's: at least 50 dB, at least 60 deg and at most 40 ns. The schematic column comes from the same command with --schematic, where integ1's leaves carry no estimated wire loads. On the schematic the gain is within 0.03 dB and the phase margin 1 to 4 deg higher. The extracted settling is about 7 ns longer. The extracted wiring adds about 310 fF to each DAC top-plate net (topp, topn), 230 fF to fbp and fbn and 270 fF to outp and outn, mostly in the metal 4 buses below the array, the metal 5 drops and the core trunks, which lowers the feedback factor in p2. Over all nine corner and temperature points (each corner at -40, 27 and 85 C), `signoff run` gives a worst ota1 gain of 58.08 dB (ff 85 C), a worst ota1 phase margin of 83.4 deg (ff -40 C) and a worst settling of 28.4 ns (ss 85 C).
 
 ## Known limits
 
