@@ -47,8 +47,8 @@ Every port of spice/integ1.spice is labelled in the top cell.
 |---|---|
 | d0 to d14, db0 to db14 | metal 2 at the left edge of each switch cell |
 | vinp, vinn, vrefp, vrefn, p1d, p1db, p2d, p2db | metal 3, on the stack trunks just below the stack |
-| vcm, vdd, vss, fbp, fbn, outp, outn, cmo, p1, p1b, p2, p2b, vbn | metal 3, on their trunks in the core |
-| sump, sumn, cmc, rst, rstb, vbp, vbnc, vbpc | metal 2, on their only track in the core |
+| vcm, vdd, vss, fbp, fbn, outp, outn, cmo, p2, p2b, vbn | metal 3, on their trunks in the core |
+| sump, sumn, cmc, rst, rstb, p1, p1b, vbp, vbnc, vbpc | metal 2, on their only track in the core |
 
 ## Checks
 
