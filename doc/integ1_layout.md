@@ -65,11 +65,13 @@ Every port of spice/integ1.spice is labelled in the top cell.
 
 Capacitance only is extracted (parasitics = "c"). The OTA figures come from `signoff sim signoff/gemsig.toml ota --corner CORNER --at temp=T` and the settling from `signoff sim signoff/integ1.toml settle --corner CORNER --at temp=T`, both on build/extracted/integ1.spice. Every other block of these benches (bias, clkgen, integ2, adder) is its schematic.
 
-| Corner | ota1 gain | ota1 phase margin | settling | settling, schematic |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 58.75 dB | 84.1 deg | 23.8 ns | 16.2 ns |
-| ss, 1.71 V, -40 C | 58.92 dB | 89.2 deg | 25.2 ns | 18.7 ns |
-| ff, 1.89 V, 85 C | 58.08 dB | 83.7 deg | 22.9 ns | 15.8 ns |
+| Corner | ota1 gain | ota1 phase margin | settling | settling, schematic | CPU, ota and settle runs |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 58.75 dB | 84.1 deg | 23.8 ns | 16.2 ns | 65 s, 70 s |
+| ss, 1.71 V, -40 C | 58.92 dB | 89.2 deg | 25.2 ns | 18.7 ns | 67 s, 70 s |
+| ff, 1.89 V, 85 C | 58.08 dB | 83.7 deg | 22.9 ns | 15.8 ns | 56 s, 72 s |
+
+The CPU times are user plus system time of each `signoff sim` run, which includes its own extraction of integ1. A whole `make ext` took 7 min 16 s, and `signoff run signoff/integ1.toml -j 2` took 5 min 49 s (9 min 56 s of CPU), ending SIGNOFF OPEN on the pending settling row.
 
 The limits are the specification's: at least 50 dB, at least 60 deg and at most 40 ns. The schematic column comes from the same command with --schematic, where integ1's leaves carry no estimated wire loads. On the schematic the gain is within 0.03 dB and the phase margin 1 to 4 deg higher. The extracted settling is about 7 ns longer. The extracted wiring adds about 310 fF to each DAC top-plate net (topp, topn), 230 fF to fbp and fbn and 270 fF to outp and outn, mostly in the metal 4 buses below the array, the metal 5 drops and the core trunks, which lowers the feedback factor in p2. Over all nine corner and temperature points (each corner at -40, 27 and 85 C), `signoff run` gives a worst ota1 gain of 58.08 dB (ff 85 C), a worst ota1 phase margin of 83.4 deg (ff -40 C) and a worst settling of 28.4 ns (ss 85 C).
 
