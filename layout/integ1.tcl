@@ -169,8 +169,7 @@ proc draw_rows {rows x_start y_top} {
         # devices, tops aligned
         set x $x_start
         set row_bottom $y
-        set row_terminals {}
-        set pwell_box {}
+        set nwell_box {}
         foreach device $row {
             lassign $device instance kind
             if {$kind eq "cap"} {
@@ -195,14 +194,14 @@ proc draw_rows {rows x_start y_top} {
                 lappend terminals [list $net $tx $ty $channel]
             }
             if {$kind eq "p"} {
-                if {$pwell_box eq ""} {set pwell_box [list $x [expr {$y - $height}] [expr {$x + $x1 - $x0}] $y]}
-                lset pwell_box 2 [expr {$x + $x1 - $x0}]
-                lset pwell_box 1 [expr {min([lindex $pwell_box 1], $y - $height)}]
+                if {$nwell_box eq ""} {set nwell_box [list $x [expr {$y - $height}] [expr {$x + $x1 - $x0}] $y]}
+                lset nwell_box 2 [expr {$x + $x1 - $x0}]
+                lset nwell_box 1 [expr {min([lindex $nwell_box 1], $y - $height)}]
             }
             set row_bottom [expr {min($row_bottom, $y - $height)}]
             set x [expr {$x + $x1 - $x0 + $device_gap + ($kind eq "cap" ? 1.8 : 0)}]
         }
-        if {$pwell_box ne ""} {rect nwell {*}$pwell_box}
+        if {$nwell_box ne ""} {rect nwell {*}$nwell_box}
         set y $row_bottom
 
         # diffusion channel
@@ -222,7 +221,7 @@ proc draw_rows {rows x_start y_top} {
 
 # stubs, vias and tracks of drawn rows; returns the x extent of every track by net
 proc wire_rows {terminals channels} {
-    global stub_width track_width
+    global stub_width
     set spans {}
     foreach terminal $terminals {
         lassign $terminal net x y channel
