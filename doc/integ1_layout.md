@@ -18,7 +18,7 @@ The cell is 260.5 um wide and 610.1 um tall (0.159 mm2, the bounding box).
 
 Every device is a generator cell with its own guard ring. Devices stand in rows; gates are strapped on top and reach metal 2 tracks in the channel above the row, while sources, drains and rings reach tracks in the channel below. A net that appears in more than one channel gets a metal 3 trunk. The nets shared by all DAC units (vinp, vinn, vrefp, vrefn, vcm, p1d, p1db, p2d, p2db, vdd, vss) run as full-height trunks through each switch cell, so they join where the cells are stacked, and continue into the core at the same places.
 
-Switches at L = 0.15 um are single-finger cells, one per unit of m, because the generator staggers the gate contacts of narrower fingers. The OTA devices keep their fingers. OTA1's m = 3 is drawn as three copies, each with its own inner nets, since netgen reads m on a subcircuit as separate instances. Each copy's input pair is split into four halves in the order m1 m2 m2 m1, so each pair and the whole set are common-centroid.
+Switches at L = 0.15 um are single-finger cells, one per unit of m, because the generator staggers the gate contacts of narrower fingers. The OTA devices keep their fingers. OTA1's m = 3 is drawn as three copies, each with its own inner nets, since netgen reads m on a subcircuit as separate instances. Each copy's input pair is drawn as four half devices in the order m1 m2 m2 m1, so each pair and the whole set are common-centroid.
 
 ## MIM array
 
@@ -73,8 +73,8 @@ Capacitance only is extracted (parasitics = "c"). The OTA figures come from `sig
 
 The CPU times are user plus system time of each `signoff sim` run, which includes its own extraction of integ1. A whole `make ext` took 7 min 16 s, and `signoff run signoff/integ1.toml -j 2` took 5 min 49 s (9 min 56 s of CPU), ending SIGNOFF OPEN on the pending settling row.
 
-The limits are the specification's: at least 50 dB, at least 60 deg and at most 40 ns. The schematic column comes from the same command with --schematic, where integ1's leaves carry no estimated wire loads. On the schematic the gain is within 0.03 dB and the phase margin 1 to 4 deg higher. The extracted settling is about 7 ns longer. The extracted wiring adds about 310 fF to each DAC top-plate net (topp, topn), 230 fF to fbp and fbn and 270 fF to outp and outn, mostly in the metal 4 buses below the array, the metal 5 drops and the core trunks, which lowers the feedback factor in p2. Over all nine corner and temperature points (each corner at -40, 27 and 85 C), `signoff run` gives a worst ota1 gain of 58.08 dB (ff 85 C), a worst ota1 phase margin of 83.4 deg (ff -40 C) and a worst settling of 28.4 ns (ss 85 C).
+The limits are the specification's: at least 50 dB, at least 60 deg and at most 40 ns. The schematic column comes from the same command with --schematic, where integ1's leaves carry no estimated wire loads. On the schematic the gain is within 0.03 dB and the phase margin 1 to 4 deg higher. The extracted settling is about 7 ns longer. The extracted wiring adds about 310 fF to each DAC top-plate net (topp, topn), 230 fF to fbp and fbn and 270 fF to outp and outn, spread over the switches' own source and drain wiring, the core tracks and trunks, and the drops and buses from the array. It lowers the feedback factor in p2. Over all nine corner and temperature points (each corner at -40, 27 and 85 C), the settling of `signoff run signoff/integ1.toml` is 28.4 ns at worst (ss 85 C). The same run of the ota and settle rows with signoff/gemsig.toml's corners (`signoff run --only spec` on a copy of that configuration reduced to these two benches, not committed) gave a worst ota1 gain of 58.08 dB (ff 85 C) and a worst ota1 phase margin of 83.4 deg (ff -40 C). The whole of signoff/gemsig.toml was not run.
 
 ## Known limits
 
-The switch stack is far taller than the array, so the bottom-plate lines of the fan-in are up to about 440 um long, and each DAC bottom plate carries 53 to 124 fF of wiring and coupling to its neighbours. They only load the input and reference switches, which settle within the phase. A denser switch cell, or two stacks on either side of the array, would shorten them. The buses that bring the top plates, fbp, fbn, outp and outn to the core carry most of their wiring capacitance, and moving the core next to the array would cut it.
+The switch stack is far taller than the array, so the bottom-plate lines of the fan-in are up to about 440 um long, and each DAC bottom plate carries 53 to 124 fF of wiring and coupling to its neighbours. They only load the input and reference switches, which settle within the phase. A denser switch cell, or two stacks on either side of the array, would shorten them. The drops and buses that bring the top plates, fbp, fbn, outp and outn to the core add to their wiring capacitance, and moving the core next to the array would shorten them.
