@@ -3,6 +3,8 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/sch/%.spice)
+DRAWN_LEAVES := dac_unit tgate ota_fc cmfb_sc
+NETLISTS += $(DRAWN_LEAVES:%=build/sch/%_drawn.spice)
 JOBS ?= $(shell nproc)
 
 CORNER ?= tt
@@ -11,13 +13,15 @@ T ?= 27
 VIN ?= 0
 SEEDS ?= 10
 CORNERS := tt ss ff
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+EXT_POINTS := tt:27 ss:-40 ff:85
 
-.PHONY: all netlists tools sch cal test unit signoff crossed
+.PHONY: all netlists tools layout ext sch cal test unit signoff crossed
 
-all: netlists cosim
+all: netlists cosim layout
 
 tools:
-	@for tool in xschem ngspice iverilog vvp signoff $(PYTHON); do \
+	@for tool in xschem ngspice iverilog vvp signoff magic netgen $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -f "$(XSCHEMRC)" || { echo "missing xschemrc under PDK_ROOT ($(XSCHEMRC))" >&2; exit 1; }
 
@@ -29,7 +33,37 @@ build/sch/%.spice: cells/%.sch | tools
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $< >build/sch/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*, see build/sch/$*.log" >&2; rm -f $@; exit 1; }
 
+# integ1 is drawn, so its leaves lose their estimated wire loads (the ideal capacitors);
+# the copies keep every device and take the suffix _drawn
+build/sch/%_drawn.spice: build/sch/%.spice
+	sed -e '/^C[0-9]/d' -e 's/^\.subckt $* /.subckt $*_drawn /' $< >$@
+	@grep -q '^\.subckt $*_drawn ' $@ || { echo "no subcircuit $*_drawn in $@" >&2; rm -f $@; exit 1; }
+
 include rtl/rtl.mk
+
+layout: build/layout/integ1.gds
+
+build/layout/integ1.gds: layout/integ1.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/integ1.tcl </dev/null >build/layout/draw.log 2>&1 || { tail -20 build/layout/draw.log >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/draw.log" >&2; exit 1; }
+
+# drc and lvs with magic and netgen, then the ota and settle benches on the extracted integ1
+ext: netlists layout
+	@mkdir -p build/ext
+	$(MAGIC) layout/check.tcl </dev/null >build/ext/check.log 2>&1 || { tail -20 build/ext/check.log >&2; exit 1; }
+	@grep '^drc_errors = ' build/ext/check.log
+	@grep -q '^drc_errors = 0$$' build/ext/check.log || { echo "integ1 fails drc, see build/ext/check.log" >&2; exit 1; }
+	cat $(DRAWN_LEAVES:%=build/sch/%_drawn.spice) spice/integ1.spice >build/ext/schematic.spice
+	cd build/ext && netgen -batch lvs "integ1.spice integ1_flat" "schematic.spice integ1" ../../layout/netgen_setup.tcl lvs.out >netgen.log 2>&1
+	@grep -q 'Circuits match uniquely' build/ext/lvs.out || { echo "integ1 fails lvs, see build/ext/lvs.out" >&2; exit 1; }
+	@echo "lvs = match"
+	signoff extract signoff/integ1.toml integ1
+	@TIMEFORMAT='cpu time %U s (user) + %S s (system)'; \
+	for point in $(EXT_POINTS); do corner=$${point%%:*}; temp=$${point##*:}; \
+	  time signoff sim signoff/gemsig.toml ota --corner $$corner --at temp=$$temp --out build/ext/ota-$$corner || exit 1; \
+	  time signoff sim signoff/integ1.toml settle --corner $$corner --at temp=$$temp --out build/ext/settle-$$corner || exit 1; \
+	done
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown CORNER '$(CORNER)', use one of: $(CORNERS)" >&2; exit 1;; esac
