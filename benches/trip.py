@@ -8,9 +8,10 @@ import numpy as np
 
 CODES = 32
 BITS = 5
-FIRST_EDGE = 250e-9
+FIRST_EDGE = 600e-9
 OUTER_CODES = (15, 16)
 RESOLUTION = 0.3e-3
+OVERDRIVE = 0.1e-3
 
 
 class TripError(ValueError):
@@ -111,8 +112,15 @@ def column(table, name):
     return table[name]
 
 
+OUTER, NORMAL, SEARCH = 0, 1, 2
+OFFSETS = (("m50", -0.5), ("m25", -0.25), ("0", 0.0), ("p25", 0.25), ("p50", 0.5))
+
+
 def cycles(table, vdd, period=100e-9, start=0.0):
-    """Input, decision, mode and code of every comparator cycle after start in a trim record."""
+    """Input, decision, mode, code, threshold and decision time of every comparator cycle after start.
+
+    The mode is OUTER on the outer taps, NORMAL at vcm without the half step and SEARCH at vcm with it.
+    """
     time = column(table, "time")
     if np.any(np.diff(time) <= 0):
         raise TripError("time is not rising through the record")
@@ -124,12 +132,34 @@ def cycles(table, vdd, period=100e-9, start=0.0):
     before = edges - 1e-9
     value = sample(time, column(table, "v(inp)") - column(table, "v(inn)"), before)
     decision = logic(sample(time, column(table, "v(q)"), edges + 0.4 * period), vdd, "q")
-    mode = logic(sample(time, column(table, "v(cal_src)"), edges), vdd, "cal")
+    calibrating = logic(sample(time, column(table, "v(cal_src)"), edges), vdd, "cal")
+    half = logic(sample(time, column(table, "v(half_src)"), edges), vdd, "half")
+    if np.any(half & ~calibrating):
+        raise TripError("the half step is on outside calibration at cycle %d" % np.nonzero(half & ~calibrating)[0][0])
+    mode = np.where(calibrating, np.where(half, SEARCH, NORMAL), OUTER)
     code = np.zeros(edges.size, dtype=int)
     for bit in range(BITS):
         code += logic(sample(time, column(table, "v(t%d)" % bit), edges), vdd, "t%d" % bit).astype(int) << bit
     outer = sample(time, column(table, "v(tap14)") - column(table, "v(tap0)"), before)
-    return value, decision, mode, code, outer
+    delay = decision_times(time, column(table, "v(xdut.rp)") - column(table, "v(xdut.rm)"), edges, vdd, 0.4 * period)
+    return value, decision, mode, code, outer, delay
+
+
+def decision_times(time, difference, edges, vdd, limit):
+    """Time from each clock edge until the latch outputs differ by half the supply."""
+    delays = np.empty(edges.size)
+    for index, edge in enumerate(edges):
+        after = (time > edge) & (time < edge + limit)
+        resolved = np.nonzero(np.abs(difference[after]) > 0.5 * vdd)[0]
+        if resolved.size == 0:
+            raise TripError("the latch did not resolve within %.0f ns of the edge at %.4g s" % (limit * 1e9, edge))
+        first = resolved[0]
+        times, levels = time[after], np.abs(difference[after])
+        if first == 0:
+            raise TripError("the latch outputs already differ at the edge at %.4g s" % edge)
+        fraction = (0.5 * vdd - levels[first - 1]) / (levels[first] - levels[first - 1])
+        delays[index] = times[first - 1] + fraction * (times[first] - times[first - 1]) - edge
+    return delays
 
 
 def windows(mode, code):
@@ -138,7 +168,7 @@ def windows(mode, code):
     start = 0
     for index in range(1, mode.size + 1):
         if index == mode.size or mode[index] != mode[start] or code[index] != code[start]:
-            key = (bool(mode[start]), int(code[start]))
+            key = (int(mode[start]), int(code[start]))
             if key not in runs or index - start > runs[key][1] - runs[key][0]:
                 runs[key] = (start, index)
             start = index
@@ -155,38 +185,64 @@ def search(center):
     return code
 
 
-def window_trip(runs, value, decision, calibrating, trim):
-    if (calibrating, trim) not in runs:
-        raise TripError("code %d was never measured %s" % (trim, "at vcm" if calibrating else "on the outer taps"))
-    start, stop = runs[(calibrating, trim)]
+def window_trip(runs, value, decision, mode, trim):
+    where = {OUTER: "on the outer taps", NORMAL: "at vcm without the half step", SEARCH: "at vcm with the half step"}
+    if (mode, trim) not in runs:
+        raise TripError("code %d was never measured %s" % (trim, where[mode]))
+    start, stop = runs[(mode, trim)]
     if stop - start < 3:
-        raise TripError("code %d has only %d cycles" % (trim, stop - start))
+        raise TripError("code %d has only %d cycles %s" % (trim, stop - start, where[mode]))
     return trip_point(value[start:stop], decision[start:stop], resolution=RESOLUTION)
 
 
 def trim_figures(table, vdd, period=100e-9, start=FIRST_EDGE):
-    value, decision, mode, code, outer = cycles(table, vdd, period, start)
+    value, decision, mode, code, outer, delay = cycles(table, vdd, period, start)
     runs = windows(mode, code)
-    center = np.array([window_trip(runs, value, decision, True, trim) for trim in range(CODES)])
-    chosen = search(center)
+    center = np.array([window_trip(runs, value, decision, SEARCH, trim) for trim in range(CODES)])
+    normal = {trim: window_trip(runs, value, decision, NORMAL, trim) for trim in OUTER_CODES}
+    outer_trip = {trim: window_trip(runs, value, decision, OUTER, trim) for trim in OUTER_CODES}
+    start_outer, stop_outer = runs[(OUTER, OUTER_CODES[0])]
+    threshold = float(np.mean(outer[start_outer:stop_outer]))
+
+    # the half step is what the search adds at vcm; without it the comparator trips at center - shift
+    shift = float(np.mean([center[trim] - normal[trim] for trim in OUTER_CODES]))
+    steps = np.diff(center)
+    step = (center[-1] - center[0]) / (CODES - 1)
+
+    figures = {}
+    for name, fraction in OFFSETS:
+        offset = fraction * step
+        chosen = search(center + offset)
+        figures["residual_%s_mv" % name] = 1e3 * (center[chosen] - shift + offset)
+    worst = max((figures["residual_%s_mv" % name] for name, _ in OFFSETS), key=abs)
 
     # the outer taps are measured at codes 15 and 16 only; at another calibration code the
     # difference between outer and centre trip points is taken from the nearer of the two
+    chosen = search(center)
     nearest = min(OUTER_CODES, key=lambda trim: (abs(trim - chosen), trim))
-    outer_trip = window_trip(runs, value, decision, False, nearest)
-    start, stop = runs[(False, nearest)]
-    threshold = float(np.mean(outer[start:stop]))
-    error = outer_trip - threshold - center[nearest] + center[chosen]
+    error = outer_trip[nearest] - threshold - center[nearest] + center[chosen]
+    ratio = np.mean([(outer_trip[trim] - normal[trim]) / threshold - 1 for trim in OUTER_CODES])
 
-    steps = np.diff(center)
+    # a latch given less than OVERDRIVE is near metastable and takes as long as the input is small
+    level = {key: trip_point(value[start:stop], decision[start:stop]) for key, (start, stop) in runs.items()}
+    overdrive = np.abs(value - np.array([level[(int(m), int(c))] for m, c in zip(mode, code)]))
+    if not np.any(overdrive >= OVERDRIVE):
+        raise TripError("no cycle had %.2f mV of overdrive" % (1e3 * OVERDRIVE))
+
     middle = 0.5 * (center[15] + center[16])
-    return {
+    figures.update({
         "range_mv": 1e3 * min(center[-1] - middle, middle - center[0]),
         "step_mv": 1e3 * float(np.max(np.abs(steps))),
         "step_min_mv": 1e3 * float(np.min(steps)),
+        "half_step_mv": -1e3 * shift,
+        "residual_mv": worst,
         "outer_error_mv": 1e3 * error,
+        "gain_ratio_pct": 100 * float(ratio),
+        "decision_ns": 1e9 * float(np.max(delay[overdrive >= OVERDRIVE])),
+        "decision_any_ns": 1e9 * float(np.max(delay)),
         "cal_code": chosen,
-    }
+    })
+    return figures
 
 
 def main(argv):

@@ -28,7 +28,7 @@ xintegrator2 x1p x1n sum2p sum2n sum2p sum2n x2p x2n VCM cm2 cm2 calo calob
 xadder VINP VINN x1p x1n x2p x2n yp yn VCM calo calob pa pab p2 p2b p2d p2db VDD VSS adder
 
 * comparators and ladder
-xquantizer VDD VSS yp yn VREFP VREFN VCM calo calob lat
+xquantizer VDD VSS yp yn VREFP VREFN VCM calo calob p1 p2 lat vbn
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14
 + TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29
 + TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 TRIM40 TRIM41 TRIM42 TRIM43 TRIM44

@@ -89,72 +89,150 @@ def test_garbled_records_fail(values, decisions, message):
         trip.trip_point(values, decisions)
 
 
-def synthetic_record(path, vdd=1.8, offset=-1e-3, step=2e-3, outer_gain=1.01, jump=(32, 0.0)):
-    """A trim record as the bench writes it, from an ideal comparator with a known trim."""
-    period, first = 100e-9, 250e-9
-    threshold = 0.2059
+SCHEDULE = ([(trip.OUTER, 15, 16e-3, 0.0), (trip.OUTER, 15, 0.75e-3, 0.0), (trip.OUTER, 16, 0.75e-3, 1.0),
+             (trip.NORMAL, 16, 16e-3, 0.0), (trip.NORMAL, 16, 0.75e-3, 0.0), (trip.NORMAL, 15, 0.75e-3, -1.0),
+             (trip.SEARCH, 0, 16e-3, -15.5), (trip.SEARCH, 0, 0.75e-3, 0.0)]
+            + [(trip.SEARCH, code, 0.75e-3, 1.0) for code in range(1, 32)])
 
-    def cal_trip(code):
-        return offset + (code - 15.5) * step - 0.5 * step + (jump[1] if code >= jump[0] else 0.0)
 
-    def outer_trip(code):
-        return outer_gain * threshold + offset + (code - 15.5) * step
+def synthetic_record(path, vdd=1.8, offset=-1e-3, step=2e-3, outer_gain=1.01, jump=(32, 0.0), delays=None):
+    """A trim record as the bench writes it, from an ideal comparator with a known trim.
 
-    schedule = [(False, 15, 16e-3, 0.0), (False, 15, 1.5e-3, 0.0), (False, 16, 1.5e-3, 2.4e-3),
-                (True, 0, 16e-3, 0.0), (True, 0, 1.5e-3, 0.0)]
-    schedule += [(True, code, 1.5e-3, 2.4e-3) for code in range(1, 32)]
+    delays maps a cycle number to its latch decision time, or to None for a latch that never
+    resolves; every other cycle takes 0.3 ns.
+    """
+    period, first, cycles = 100e-9, 600e-9, 7
+    threshold = 0.1628
+    delays = delays or {}
+
+    def normal_trip(code):
+        return offset + (code - 15.5) * step + (jump[1] if code >= jump[0] else 0.0)
+
+    def level(mode, code):
+        if mode == trip.OUTER:
+            return outer_gain * threshold + normal_trip(code)
+        return normal_trip(code) - (0.5 * step if mode == trip.SEARCH else 0.0)
+
     rows = []
-    value = {True: -40e-3, False: threshold}
-    cycle = 0
-    for calibrating, code, size, advance in schedule:
-        level = cal_trip(code) if calibrating else outer_trip(code)
-        value[calibrating] += advance
-        for _ in range(5):
-            decision = value[calibrating] > level
-            edge = first + cycle * period + 51e-9
+    value = {True: 0.0, False: threshold}
+    cycle, q_now = 0, 0.0
+    for mode, code, size, advance in SCHEDULE:
+        calibrating = mode != trip.OUTER
+        value[calibrating] += advance * step
+        for _ in range(cycles):
+            decision = value[calibrating] > level(mode, code)
+            edge = first + cycle * period + 51.8e-9
+            delay = delays.get(cycle, 0.3e-9)
+            stuck = delay is None
+            delay = 0.3e-9 if stuck else delay
             bits = [vdd * ((code >> bit) & 1) for bit in range(5)]
-            for shift, lat, q in ((-10e-9, 0, None), (-0.1e-9, 0, None), (0.1e-9, vdd, None),
-                                  (35e-9, vdd, decision), (45e-9, vdd, decision)):
-                q_level = vdd * q if q is not None else (rows[-1][4] if rows else 0.0)
-                level_now = value[calibrating]
-                rows.append([edge + shift, lat, 0.9 + level_now / 2, 0.9 - level_now / 2, q_level,
-                             vdd * calibrating] + bits + [0.9 + threshold / 2, 0.9 - threshold / 2])
+            taps = [0.9, 0.9] if calibrating else [0.9 + threshold / 2, 0.9 - threshold / 2]
+            points = [(-10e-9, 0, q_now, 0.0), (-0.1e-9, 0, q_now, 0.0), (0.1e-9, vdd, q_now, 0.0),
+                      (delay, vdd, q_now, 0.5 * vdd), (2 * delay, vdd, q_now, vdd),
+                      (35e-9, vdd, vdd * decision, vdd), (45e-9, vdd, vdd * decision, vdd)]
+            for shift, lat, q, split in points:
+                split = min(split, 0.2 * vdd) if stuck else split
+                high = vdd if decision else vdd - split
+                low = vdd - split if decision else vdd
+                rows.append([edge + shift, lat, 0.9 + value[calibrating] / 2, 0.9 - value[calibrating] / 2, q,
+                             vdd * calibrating, vdd * (mode == trip.SEARCH)] + bits + taps + [high, low])
+            q_now = vdd * decision
             value[calibrating] += -size if decision else size
             size /= 2
             cycle += 1
-    names = ["time", "v(lat)", "v(inp)", "v(inn)", "v(q)", "v(cal_src)"] + ["v(t%d)" % bit for bit in range(5)]
-    names += ["v(tap14)", "v(tap0)"]
+    names = ["time", "v(lat)", "v(inp)", "v(inn)", "v(q)", "v(cal_src)", "v(half_src)"]
+    names += ["v(t%d)" % bit for bit in range(5)] + ["v(tap14)", "v(tap0)", "v(xdut.rp)", "v(xdut.rm)"]
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in rows:
             handle.write(" ".join("%.12e" % number for number in row) + "\n")
 
 
+def figures_of(path):
+    return trip.trim_figures(trip.read_table(str(path)), 1.8)
+
+
 def test_trim_figures_from_a_known_record(tmp_path):
     path = tmp_path / "trim.txt"
     synthetic_record(path, offset=-1e-3, step=2e-3, outer_gain=1.01)
-    figures = trip.trim_figures(trip.read_table(str(path)), 1.8)
-    assert figures["step_mv"] == pytest.approx(2.0, abs=0.2)
-    assert figures["step_min_mv"] == pytest.approx(2.0, abs=0.2)
-    assert figures["range_mv"] == pytest.approx(31.0, abs=0.2)
+    figures = figures_of(path)
+    assert figures["step_mv"] == pytest.approx(2.0, abs=0.03)
+    assert figures["step_min_mv"] == pytest.approx(2.0, abs=0.03)
+    assert figures["range_mv"] == pytest.approx(31.0, abs=0.03)
+    assert figures["half_step_mv"] == pytest.approx(1.0, abs=0.02)
     assert figures["cal_code"] == 16
-    assert figures["outer_error_mv"] == pytest.approx(1e3 * (0.01 * 0.2059 - 1e-3 + 0.5 * 2e-3), abs=0.2)
+    assert figures["gain_ratio_pct"] == pytest.approx(1.0, abs=0.03)
+    assert figures["outer_error_mv"] == pytest.approx(1e3 * 0.01 * 0.1628, abs=0.03)
+    assert figures["decision_ns"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_residuals_after_a_search(tmp_path):
+    path = tmp_path / "trim.txt"
+    synthetic_record(path, offset=-1.2e-3, step=2e-3)
+    figures = figures_of(path)
+    expected = {"m50": 0.8, "m25": -0.7, "0": -0.2, "p25": 0.3, "p50": 0.8}
+    for name, residual in expected.items():
+        assert figures["residual_%s_mv" % name] == pytest.approx(residual, abs=0.03)
+    assert figures["residual_mv"] == pytest.approx(0.8, abs=0.03)
+
+
+def test_residual_keeps_its_sign(tmp_path):
+    path = tmp_path / "trim.txt"
+    synthetic_record(path, offset=0.6e-3, step=2e-3)
+    figures = figures_of(path)
+    assert figures["residual_0_mv"] == pytest.approx(-0.4, abs=0.03)
+    assert figures["cal_code"] == 15
 
 
 def test_largest_step_is_found_in_either_order(tmp_path):
     for code in (4, 27):
         path = tmp_path / ("trim%d.txt" % code)
-        synthetic_record(path, offset=-0.3e-3, jump=(code, 1e-3))
-        figures = trip.trim_figures(trip.read_table(str(path)), 1.8)
-        assert figures["step_mv"] == pytest.approx(3.0, abs=0.2)
-        assert figures["step_min_mv"] == pytest.approx(2.0, abs=0.2)
+        synthetic_record(path, offset=-0.3e-3, jump=(code, 0.4e-3))
+        figures = figures_of(path)
+        assert figures["step_mv"] == pytest.approx(2.4, abs=0.03)
+        assert figures["step_min_mv"] == pytest.approx(2.0, abs=0.03)
+
+
+def test_slowest_decision_in_either_order(tmp_path):
+    # second cycles of fine windows, well away from the trip point
+    for slow, other in ((29, 246), (246, 29)):
+        path = tmp_path / ("trim%d.txt" % slow)
+        synthetic_record(path, delays={slow: 0.9e-9, other: 0.5e-9})
+        figures = figures_of(path)
+        assert figures["decision_ns"] == pytest.approx(0.9, abs=0.01)
+
+
+def test_near_metastable_decision_is_reported_apart(tmp_path):
+    path = tmp_path / "trim.txt"
+    # the last cycle of a fine window lies within 0.1 mV of the trip point
+    synthetic_record(path, delays={90: 2.5e-9, 57: 0.6e-9})
+    figures = figures_of(path)
+    assert figures["decision_any_ns"] == pytest.approx(2.5, abs=0.01)
+    assert figures["decision_ns"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_unresolved_latch_fails(tmp_path):
+    path = tmp_path / "trim.txt"
+    synthetic_record(path, delays={40: None})
+    with pytest.raises(trip.TripError, match="did not resolve"):
+        figures_of(path)
 
 
 def test_missing_column_fails(tmp_path):
     path = tmp_path / "trim.txt"
-    path.write_text("time v(lat)\n3e-7 0\n3.01e-7 1.8\n4e-7 1.8\n")
+    path.write_text("time v(lat)\n7e-7 0\n7.01e-7 1.8\n8e-7 1.8\n")
     with pytest.raises(trip.TripError, match="no column"):
-        trip.trim_figures(trip.read_table(str(path)), 1.8)
+        figures_of(path)
+
+
+def test_missing_window_fails(tmp_path):
+    path = tmp_path / "trim.txt"
+    synthetic_record(path)
+    lines = path.read_text().splitlines()
+    # drop the records after the first 200 cycles, so the upper codes were never measured
+    path.write_text("\n".join(lines[:1 + 7 * 200]) + "\n")
+    with pytest.raises(trip.TripError, match="never measured"):
+        figures_of(path)
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
@@ -172,6 +250,6 @@ def test_missing_and_garbled_files_fail(tmp_path):
 def test_outer_error_at_a_calibration_code_away_from_the_middle(tmp_path):
     path = tmp_path / "trim.txt"
     synthetic_record(path, offset=7e-3, step=2e-3, outer_gain=1.01)
-    figures = trip.trim_figures(trip.read_table(str(path)), 1.8)
+    figures = figures_of(path)
     assert figures["cal_code"] == 12
-    assert figures["outer_error_mv"] == pytest.approx(1e3 * 0.01 * 0.2059, abs=0.2)
+    assert figures["outer_error_mv"] == pytest.approx(1e3 * 0.01 * 0.1628, abs=0.03)
