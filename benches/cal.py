@@ -127,6 +127,9 @@ crefn refn 0 1n
 vcm cm_source 0 pwl(0 0 {SUPPLY_RAMP} {VCM})
 rcm cm_source cm 5
 ccm cm 0 1n
+ibias 0 ibias_node dc 10u
+ribias ibias_node 0 10meg
+xbias ibias_node vbn vbp vbnc vbpc vpwr 0 bias
 
 * clock and phases
 vclock clock_source 0 pulse(0 {vdd} {FIRST_EDGE - 0.5e-9} 1n 1n {PERIOD / 2 - 1e-9} {PERIOD})
@@ -145,7 +148,7 @@ rinn inn_source inn {INPUT_RESISTANCE}
 {integrators}
 
 xadder inp inn x1p x1n x2p x2n yp yn cm calo calob pa pab p2 p2b p2d p2db vpwr 0 adder
-xq vpwr 0 yp yn refp refn cm calo calob lat {" ".join(trim)} {" ".join(q)} {" ".join(qb)} quantizer
+xq vpwr 0 yp yn refp refn cm calo calob p1 p2 lat vbn {" ".join(trim)} {" ".join(q)} {" ".join(qb)} quantizer
 {chr(10).join("c%s %s 0 20f" % (name, name) for name in q + qb)}
 
 * calibration logic and probe
