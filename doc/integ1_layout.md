@@ -63,7 +63,7 @@ Every port of spice/integ1.spice is labelled in the top cell.
 
 ## Extracted figures
 
-Capacitance only is extracted (parasitics = "c"). The OTA figures come from `signoff sim signoff/gemsig.toml ota --corner CORNER --at temp=T` and the settling from `signoff sim signoff/integ1.toml settle --corner CORNER --at temp=T`, both on build/extracted/integ1.spice. Every other block of these benches (bias, clkgen, integ2, adder) is its schematic.
+Capacitance only is extracted (parasitics = "c"). The OTA figures come from `signoff sim signoff/gemsig.toml ota --corner CORNER --at temp=T` and the settling from `signoff sim signoff/integ1.toml settle --corner CORNER --at temp=T` while that bench was benches/settle.sp, both on build/extracted/integ1.spice. Every other block of these benches (bias, clkgen, integ2, adder) is its schematic. benches/settle.sp is now the settle bench of signoff/gemsig.toml only.
 
 | Corner | ota1 gain | ota1 phase margin | settling | settling, schematic | CPU, ota and settle runs |
 |---|---|---|---|---|---|
@@ -74,6 +74,38 @@ Capacitance only is extracted (parasitics = "c"). The OTA figures come from `sig
 The CPU times are user plus system time of each `signoff sim` run, which includes its own extraction of integ1. A whole `make ext` took 7 min 16 s, and `signoff run signoff/integ1.toml -j 2` took 5 min 49 s (9 min 56 s of CPU), ending SIGNOFF OPEN on the pending settling row.
 
 The limits are the specification's: at least 50 dB, at least 60 deg and at most 40 ns. The schematic column comes from the same command with --schematic, where integ1's leaves carry no estimated wire loads. On the schematic the gain is within 0.03 dB and the phase margin 1 to 4 deg higher. The extracted settling is about 7 ns longer. The extracted wiring adds about 310 fF to each DAC top-plate net (topp, topn), 230 fF to fbp and fbn and 270 fF to outp and outn, spread over the switches' own source and drain wiring, the core tracks and trunks, and the drops and buses from the array. It lowers the feedback factor in p2. Over all nine corner and temperature points (each corner at -40, 27 and 85 C), the settling of `signoff run signoff/integ1.toml` is 28.4 ns at worst (ss 85 C). The same run of the ota and settle rows with signoff/gemsig.toml's corners (`signoff run --only spec` on a copy of that configuration reduced to these two benches, not committed) gave a worst ota1 gain of 58.08 dB (ff 85 C) and a worst ota1 phase margin of 83.4 deg (ff -40 C). The whole of signoff/gemsig.toml was not run.
+
+## Settling of integ1 alone
+
+The settle bench of signoff/integ1.toml (benches/settle_integ1.sp) makes the same measurement as benches/settle.sp, with integ1 as its only library cell. Everything around it is built in the deck from kit devices:
+
+| Part | Built from |
+|---|---|
+| clock phases | pulse sources behind 100 Ohm, with 0.2 ns edges |
+| vbn, vbp, vbnc, vbpc | a replica of the bias cell's mirrors (same devices and sizes, without its wire load estimates), fed from the bench's 10 uA |
+| x1 load | the second integrator's sampling network (C_s2 and its switches, summing node taken as VCM) and the adder's x1 branch (its switches and two units per side, with the u and x2 units on VCM) |
+| supply, references, input | the sources and impedances of benches/settle.sp |
+
+The phase edges are the 50% crossings of clkgen's outputs in benches/settle.sp at tt, 1.8 V and 27 C on the schematic, in the measured cycle (clock rising at 300.1 ns), taken from one ngspice run of that deck with the phases saved. The 10 to 90% times there were 0.06 to 0.26 ns.
+
+| Phase | Rises at | Falls at |
+|---|---|---|
+| p1 | 303.84 ns | 350.42 ns |
+| p1d | 305.03 ns | 351.64 ns |
+| p2 | 353.94 ns | 400.47 ns |
+| p2d | 355.05 ns | 401.61 ns |
+| pa | 301.83 ns | 353.93 ns |
+| rst | | 210.26 ns |
+
+Each complement (p1b, p1db, p2b, p2db, pab, rstb) crosses 0.07 to 0.09 ns after its phase. The figures below come from `signoff run signoff/integ1.toml -j 2` on build/extracted/integ1.spice, which took 5 min 39 s (9 min 58 s of CPU) and ended SIGNOFF PASS, with the planted bottom-plate short caught by LVS. The final output is 0.472 to 0.476 V against 0.46875 V for an ideal integrator.
+
+| Corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt, 1.8 V | 23.1 ns | 24.7 ns | 26.2 ns |
+| ss, 1.71 V | 24.5 ns | 27.1 ns | 29.0 ns |
+| ff, 1.89 V | 21.0 ns | 22.5 ns | 23.9 ns |
+
+At the three points of the table above, benches/settle.sp gave 23.8 ns (tt 27 C), 25.2 ns (ss -40 C) and 22.9 ns (ff 85 C) and this bench gives 24.7 ns, 24.5 ns and 23.9 ns, so the two agree within 1 ns. The worst point is ss 85 C in both, at 29.0 ns here and 28.4 ns in benches/settle.sp, against the specification's 40 ns. The main differences from benches/settle.sp are that the phase edges here do not move with the corner or the temperature, and that the adder's u and x2 units and the second integrator's summing node sit on VCM.
 
 ## Known limits
 
