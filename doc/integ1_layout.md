@@ -105,7 +105,7 @@ Each complement (p1b, p1db, p2b, p2db, pab, rstb) crosses 0.07 to 0.09 ns after 
 | ss, 1.71 V | 24.5 ns | 27.1 ns | 29.0 ns |
 | ff, 1.89 V | 21.0 ns | 22.5 ns | 23.9 ns |
 
-At the three points of the table above, benches/settle.sp gave 23.8 ns (tt 27 C), 25.2 ns (ss -40 C) and 22.9 ns (ff 85 C) and this bench gives 24.7 ns, 24.5 ns and 23.9 ns, so the two agree within 1 ns. The worst point is ss 85 C in both, at 29.0 ns here and 28.4 ns in benches/settle.sp, against the specification's 40 ns. The main differences from benches/settle.sp are that the phase edges here do not move with the corner or the temperature, and that the adder's u and x2 units and the second integrator's summing node sit on VCM.
+At the three points of the table above, benches/settle.sp gave 23.8 ns (tt 27 C), 25.2 ns (ss -40 C) and 22.9 ns (ff 85 C) and this bench gives 24.7 ns, 24.5 ns and 23.9 ns, so the two agree within 1 ns. The worst point is ss 85 C in both, at 29.0 ns here and 28.4 ns in benches/settle.sp, against the specification's 40 ns. On the schematic at tt (`signoff sim signoff/integ1.toml settle --corner tt --schematic`), this bench gives 15.7, 17.1 and 18.0 ns at -40, 27 and 85 C, and benches/settle.sp gave 16.9, 16.2 and 17.6 ns. The main differences from benches/settle.sp are that the phase edges here do not move with the corner or the temperature, and that the adder's u and x2 units and the second integrator's summing node sit on VCM.
 
 ## Known limits
 
