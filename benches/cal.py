@@ -26,16 +26,20 @@ ADDER_GAIN = 0.21
 INPUT_RESISTANCE = 50
 INTEGRATOR_RESISTANCE = 500
 
-# probe: 4-bit bisection at each comparator's own threshold, levels at odd half steps,
-# coarse before the trim (reach 45 mV) and fine after it (reach 4.5 mV)
+# probe: 4-bit bisection at each comparator's own threshold after the trim, levels at
+# odd half steps, so its reach is 4.5 mV
 PROBE_BITS = 4
-UNTRIMMED_STEP = 6e-3
-TRIMMED_STEP = 0.6e-3
+PROBE_STEP = 0.6e-3
 SETTLE_CYCLES = 2
 SYNC_CYCLES = 2
 SEARCH_CYCLES = 20
 CAL_CYCLE_LIMIT = 64
 TAIL_CYCLES = 2
+
+# trim step at the adder output, 4 C_u V_t / C_node; the untrimmed offsets are taken back
+# from the trimmed ones through it, because trim code c moves a trip point by (c - 15.5) steps
+TRIM_STEP = 1.965e-3
+TRIM_CENTRE = 15.5
 
 # the taps move when the comparators sample them, so the bench centres its probe on a filtered copy
 THRESHOLD_FILTER = 100e-9
@@ -57,14 +61,12 @@ def edge(cycle):
 
 def schedule():
     """Cycle plan of the probe, which times itself from the first clock edge after START."""
-    untrimmed = SETTLE_CYCLES
-    release = untrimmed + COMPARATORS * PROBE_BITS
+    release = SETTLE_CYCLES
     cal_fall = release + SYNC_CYCLES + SEARCH_CYCLES
     trimmed = cal_fall + 1 + SETTLE_CYCLES
     sweep = COMPARATORS * PROBE_BITS
     stop = trimmed + sweep + TAIL_CYCLES
     return {
-        "untrimmed": (edge(untrimmed), edge(release)),
         "release": edge(release),
         "trimmed": (edge(trimmed), edge(trimmed + sweep)),
         "stop": edge(stop),
@@ -81,13 +83,13 @@ def deck(header, netlist, root, vdd, plan):
     qb = names("qb", COMPARATORS)
     index = names("probe_index", 4)
     code = names("probe_code", PROBE_BITS)
-    probe = ["probe_active", "probe_trimmed", "probe_release"] + index + code
+    probe = ["probe_active", "probe_release"] + index + code
     digital_in = ["d_clk", "d_start"] + names("d_cmp", COMPARATORS)
     digital_out = names("d_trim", 5 * COMPARATORS) + ["d_cal", "d_cal_done"] + names("d_dout", 4)
     digital_out += ["d_" + name for name in probe]
     taps = ["v(xq.tap%d)" % k for k in range(COMPARATORS)]
     waves = ["v(clk)", "v(lat)", "v(cal)", "v(yp)", "v(yn)"]
-    waves += ["v(%s)" % n for n in probe[:3] + index + q] + taps
+    waves += ["v(%s)" % n for n in probe[:2] + index + q] + taps
     phases = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "pa", "pab"]
     finals = "\n".join("let final_%s = v(%s)[last]" % (n, n) for n in trim)
 
@@ -96,11 +98,9 @@ def deck(header, netlist, root, vdd, plan):
     bit = lambda name, one: "v(%s) / %g" % (name, vdd) if one else "(1 - v(%s) / %g)" % (name, vdd)
     chosen = " + ".join("%s * v(threshold%d)" % (" * ".join(bit(name, (k >> n) & 1) for n, name in enumerate(index)), k)
                         for k in range(COMPARATORS))
-    step = "({coarse} + ({fine} - {coarse}) * v(probe_trimmed) / {vdd})".format(
-        coarse=UNTRIMMED_STEP, fine=TRIMMED_STEP, vdd=vdd)
     middle = (1 << (PROBE_BITS - 1)) - 0.5
     offered = "v(probe_active) / {vdd} * (v(centre) + {step} * (({code}) / {vdd} - {middle}))".format(
-        vdd=vdd, step=step, code=level(code), middle=middle)
+        vdd=vdd, step=PROBE_STEP, code=level(code), middle=middle)
     filters = "\n".join(
         "bthreshold{k} threshold{k}_raw 0 v = v(xq.tap{k}) - v(xq.tap{j})\n"
         "rthreshold{k} threshold{k}_raw threshold{k} 10k\n"
@@ -160,7 +160,9 @@ actrl [{" ".join(digital_in)}] [{" ".join(digital_out)}] controller
 abridge_out [{" ".join(names("d_trim", 5 * COMPARATORS))} d_cal {" ".join("d_" + n for n in probe)}] [{" ".join(trim)} cal {" ".join(probe)}] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 
-.option klu
+* a picosiemens from every node to ground leaves a floating threshold node 0.2 uV
+* lower after a cycle and halves the newton iterations of the switched nodes
+.option klu rshunt=1e12
 .tran 5n {plan["stop"]:.6g} uic
 .control
 set num_threads=1
@@ -233,16 +235,14 @@ def read_codes(path, vdd):
     return codes
 
 
-def probe_offsets(table, vdd, window, trimmed, name, bits):
+def probe_offsets(table, vdd, window):
     """Trip point less threshold of every comparator, from the probe cycles in window."""
     time = table["time"]
     start, stop = window
     instants = offsets.firing_instants(time, table["v(lat)"], vdd, start, stop)
-    active = offsets.decisions(time, table["v(probe_active)"], instants, vdd, "probe_active")
-    phase = offsets.decisions(time, table["v(probe_trimmed)"], instants, vdd, "probe_trimmed")
-    probing = active & (phase == trimmed)
+    probing = offsets.decisions(time, table["v(probe_active)"], instants, vdd, "probe_active")
     if np.any(offsets.decisions(time, table["v(cal)"], instants[probing], vdd, "CAL")):
-        raise cv.MeasureError("CAL was high while the %s probe ran" % name)
+        raise cv.MeasureError("CAL was high while the probe ran")
     selected = np.zeros(instants.size, dtype=int)
     for bit in range(4):
         selected += offsets.decisions(time, table["v(probe_index%d)" % bit], instants, vdd, "probe_index").astype(int) << bit
@@ -251,8 +251,8 @@ def probe_offsets(table, vdd, window, trimmed, name, bits):
     result, thresholds, missed = [], [], []
     for k in range(COMPARATORS):
         mine = instants[probing & (selected == k)]
-        if mine.size != bits:
-            raise cv.MeasureError("the %s probe spent %d cycles on comparator %d, not %d" % (name, mine.size, k, bits))
+        if mine.size != PROBE_BITS:
+            raise cv.MeasureError("the probe spent %d cycles on comparator %d, not %d" % (mine.size, k, PROBE_BITS))
         before = mine - 1e-9
         tap_high = offsets.sample(time, table["v(xq.tap%d)" % k], before)
         tap_low = offsets.sample(time, table["v(xq.tap%d)" % (COMPARATORS - 1 - k)], before)
@@ -263,13 +263,13 @@ def probe_offsets(table, vdd, window, trimmed, name, bits):
             result.append(trip.trip_point(offsets.sample(time, differential, before), decided) - threshold)
         except trip.TripError as error:
             result.append(float("nan"))
-            missed.append("%s comparator %d: %s" % (name, k, error))
+            missed.append("comparator %d: %s" % (k, error))
     return np.array(result), np.array(thresholds), missed
 
 
 def measure(folder, vdd, plan):
     columns = ["time", "v(clk)", "v(lat)", "v(cal)", "v(yp)", "v(yn)"]
-    columns += ["v(probe_active)", "v(probe_trimmed)", "v(probe_release)"]
+    columns += ["v(probe_active)", "v(probe_release)"]
     columns += ["v(probe_index%d)" % n for n in range(4)]
     columns += ["v(q%d)" % k for k in range(COMPARATORS)]
     columns += ["v(xq.tap%d)" % k for k in range(COMPARATORS)]
@@ -291,15 +291,13 @@ def measure(folder, vdd, plan):
     if cal_cycles > CAL_CYCLE_LIMIT:
         raise cv.MeasureError("calibration took %d cycles" % cal_cycles)
 
-    untrimmed, thresholds, missed = probe_offsets(table, vdd, (plan["untrimmed"][0], release), False, "untrimmed",
-                                                 PROBE_BITS)
-    trimmed, _, missed_trimmed = probe_offsets(table, vdd, (falls[0], plan["stop"]), True, "trimmed", PROBE_BITS)
-    missed += missed_trimmed
-
+    trimmed, thresholds, missed = probe_offsets(table, vdd, (falls[0], plan["stop"]))
+    codes = read_codes(os.path.join(folder, "trim.txt"), vdd)
     details = {
+        "code": codes,
         "threshold_mv": 1e3 * thresholds,
-        "untrimmed_mv": 1e3 * untrimmed,
         "trimmed_mv": 1e3 * trimmed,
+        "untrimmed_mv": untrimmed_mv(1e3 * trimmed, codes),
         "cal_cycles": cal_cycles,
     }
     # keep what was measured before failing, for the record
@@ -308,7 +306,6 @@ def measure(folder, vdd, plan):
         raise cv.MeasureError("%d trip points out of the probe's reach; %s" % (len(missed), missed[0]))
 
     details["gain"] = offsets.adder_gain(details["threshold_mv"])
-    details["code"] = read_codes(os.path.join(folder, "trim.txt"), vdd)
     offset = offsets.worst_magnitude(details["trimmed_mv"])
     offset_untrimmed = offsets.worst_magnitude(details["untrimmed_mv"])
     figures = {
@@ -320,10 +317,18 @@ def measure(folder, vdd, plan):
     return figures, details
 
 
+def untrimmed_mv(trimmed_mv, codes):
+    """Offsets before the trim, from the trimmed ones and the codes that the search chose."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.shape != np.shape(trimmed_mv) or np.any((codes < 0) | (codes > 31)):
+        raise cv.MeasureError("trim codes do not match the comparators")
+    return np.asarray(trimmed_mv, dtype=float) - 1e3 * TRIM_STEP * (codes - TRIM_CENTRE)
+
+
 def write_details(path, details, missed=()):
     with open(path, "w") as handle:
         handle.write("comparator code threshold_mv untrimmed_mv trimmed_mv\n")
-        codes = details.get("code", [-1] * COMPARATORS)
+        codes = details["code"]
         for k in range(COMPARATORS):
             handle.write("%d %d %.3f %.3f %.3f\n" % (k, codes[k], details["threshold_mv"][k],
                                                    details["untrimmed_mv"][k], details["trimmed_mv"][k]))

@@ -1,12 +1,11 @@
 `timescale 1ns / 1ps
 
-// Bench instrument of the cal bench, not part of the design. It bisects the
-// trip point of each comparator in turn at that comparator's own threshold,
-// twice: first at the reset trim code with CAL held low, then again once
-// gemsig_ctrl has calibrated. The bench offers the quantizer an input of
-// (code - 2^(Bits-1) + 1/2) steps from the threshold, with a coarse step
-// before the trim and a fine one after it. The probe reads the decision on
-// the next clock edge and clears the bit under test when it is 1.
+// Bench instrument of the cal bench, not part of the design. It releases the
+// reset of gemsig_ctrl, waits for the search to end, then bisects the trip
+// point of each comparator in turn at that comparator's own threshold. The
+// bench offers the quantizer an input of (code - 2^(Bits-1) + 1/2) steps from
+// the threshold; the probe reads the decision on the next clock edge and
+// clears the bit under test when it is 1.
 module cal_probe #(
   parameter int Bits = 4,
   parameter int SettleCycles = 2
@@ -16,7 +15,6 @@ module cal_probe #(
   input  logic            cal,
   input  logic [14:0]     cmp,
   output logic            active,
-  output logic            trimmed,
   output logic            release_n,
   output logic [3:0]      index,
   output logic [Bits-1:0] code
@@ -24,15 +22,14 @@ module cal_probe #(
 
   localparam logic [Bits-1:0] Middle = 1 << (Bits - 1);
 
-  typedef enum logic [2:0] {Settle, Untrimmed, Calibrate, Wait, Trimmed, Finished} state_t;
+  typedef enum logic [2:0] {Settle, Calibrate, Wait, Trimmed, Finished} state_t;
 
   state_t          state;
   logic [Bits-1:0] probe;
   logic [3:0]      wait_count;
   logic            last;
 
-  assign active  = (state == Untrimmed) || (state == Trimmed);
-  assign trimmed = (state == Trimmed);
+  assign active  = (state == Trimmed);
   assign last    = probe[0] && (index == 4'd14);
 
   always_ff @(posedge clk or negedge start_n)
@@ -49,12 +46,16 @@ module cal_probe #(
           wait_count <= wait_count + 4'd1;
           if (wait_count == SettleCycles - 1) begin
             wait_count <= '0;
-            if (state == Settle) state <= Untrimmed;
-            else                 state <= Trimmed;
+            if (state == Settle) begin
+              state     <= Calibrate;
+              release_n <= 1'b1;
+            end else begin
+              state <= Trimmed;
+            end
           end
         end
 
-        Untrimmed, Trimmed: begin
+        Trimmed: begin
           if (cmp[index]) code <= code & ~probe | (probe >> 1);
           else            code <= code | (probe >> 1);
           probe <= probe >> 1;
@@ -63,11 +64,7 @@ module cal_probe #(
             probe <= Middle;
             index <= last ? 4'd0 : index + 4'd1;
           end
-          if (last && state == Untrimmed) begin
-            state     <= Calibrate;
-            release_n <= 1'b1;
-          end
-          if (last && state == Trimmed) state <= Finished;
+          if (last) state <= Finished;
         end
 
         // gemsig_ctrl holds cal high from its reset until the search ends
@@ -80,19 +77,17 @@ module cal_probe #(
 endmodule
 
 // d_cosim top of the cal bench: the design's own wrapper behind the probe,
-// which releases its reset and holds CAL low while it measures the untrimmed
-// comparators. The probe's active, trimmed, release_n, index0 to index3 and
-// code0 to code(Bits-1) form a fourth output port.
+// which releases its reset and holds CAL low until then. The probe's active,
+// release_n, index0 to index3 and code0 to code3 form a fourth output port.
 module cal_bench_cosim (
   input  logic [0:16] inputs,
   output logic [0:31] outputs_0,
   output logic [0:31] outputs_1,
   output logic [0:16] outputs_2,
-  output logic [0:10] outputs_3
+  output logic [0:9]  outputs_3
 );
 
   logic        active;
-  logic        trimmed;
   logic        release_n;
   logic [3:0]  index;
   logic [3:0]  code;
@@ -120,7 +115,6 @@ module cal_bench_cosim (
     .cal       (controller_outputs[11]),
     .cmp       (cmp),
     .active    (active),
-    .trimmed   (trimmed),
     .release_n (release_n),
     .index     (index),
     .code      (code)
@@ -128,7 +122,7 @@ module cal_bench_cosim (
 
   assign outputs_2 = {controller_outputs[0:10], controller_outputs[11] & release_n, controller_outputs[12:16]};
 
-  assign outputs_3 = {active, trimmed, release_n, index[0], index[1], index[2], index[3],
+  assign outputs_3 = {active, release_n, index[0], index[1], index[2], index[3],
                       code[0], code[1], code[2], code[3]};
 
 endmodule

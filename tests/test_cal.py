@@ -82,31 +82,28 @@ def test_adder_gain_garbled(thresholds):
 
 
 # synthetic cal record
-# comparator k fires 52 ns after each clock edge and trips at its threshold
-# plus an offset, the untrimmed one before the search and the trimmed one
-# after it. The probe bisects as the bench instrument does.
+# comparator k fires 52 ns after each clock edge and, after the search, trips at
+# its threshold plus its trimmed offset. The probe bisects as the bench
+# instrument does.
 GAIN = 0.2213
 THRESHOLDS_MV = (np.arange(15) - 7) * 125.0 * GAIN
-UNTRIMMED_MV = np.array([3.1, -17.4, 8.8, 0.6, -5.5, 22.3, -9.9, 1.7, 12.2, -0.8, -26.1, 4.4, 6.6, -2.2, 15.0])
 TRIMMED_MV = np.array([0.4, -1.1, 0.9, -0.3, 1.3, -0.6, 0.2, 2.6, -0.9, 0.7, -1.8, 1.1, -0.2, 0.5, -1.4])
 # half a probe step, plus round-off
-TRIMMED_RESOLUTION_MV = 500 * cal.TRIMMED_STEP + 0.01
-UNTRIMMED_RESOLUTION_MV = 500 * cal.UNTRIMMED_STEP + 0.01
+RESOLUTION_MV = 500 * cal.PROBE_STEP + 0.01
 MIDDLE = 1 << (cal.PROBE_BITS - 1)
-TRIMMED_REACH_MV = 1e3 * cal.TRIMMED_STEP * (MIDDLE - 0.5)
+REACH_MV = 1e3 * cal.PROBE_STEP * (MIDDLE - 0.5)
 
 CODES = [16, 24, 11, 15, 19, 5, 21, 15, 9, 16, 29, 13, 12, 17, 8]
 FIRE = 52e-9
 
 
-def write_record(folder, plan, untrimmed_mv=UNTRIMMED_MV, trimmed_mv=TRIMMED_MV, stop=None,
-                 cal_cycles=22, probe_bits=cal.PROBE_BITS, cal_high_in_probe=False):
+def write_record(folder, plan, trimmed_mv=TRIMMED_MV, stop=None, cal_cycles=22,
+                 probe_bits=cal.PROBE_BITS, cal_high_in_probe=False):
     stop = plan["stop"] if stop is None else stop
     cycles = int(round((plan["stop"] - cal.FIRST_EDGE) / cal.PERIOD))
     release = int(round((plan["release"] - cal.FIRST_EDGE) / cal.PERIOD))
     cal_fall = release + cal_cycles
-    untrimmed_first = int(round((plan["untrimmed"][0] - cal.FIRST_EDGE) / cal.PERIOD))
-    trimmed_first = cal_fall + 1 + cal.SETTLE_CYCLES
+    first = cal_fall + 1 + cal.SETTLE_CYCLES
 
     time = np.arange(0.0, stop, 1e-9)
     since = np.mod(time - cal.FIRST_EDGE, cal.PERIOD)
@@ -117,30 +114,23 @@ def write_record(folder, plan, untrimmed_mv=UNTRIMMED_MV, trimmed_mv=TRIMMED_MV,
     mode = np.where((time >= cal.edge(release) + 1e-9) & (time < cal.edge(cal_fall) + 1e-9), VDD, 0.0)
     differential = np.zeros(time.size)
     active = np.zeros(time.size)
-    phase = np.zeros(time.size)
     index = np.zeros((4, time.size))
     outputs = np.zeros((15, time.size))
 
-    sweeps = {}
-    for first, trimmed, bits in ((untrimmed_first, False, cal.PROBE_BITS), (trimmed_first, True, probe_bits)):
-        for n in range(15 * bits):
-            sweeps[first + n] = (n // bits, n % bits, trimmed)
-
+    sweeps = {first + n: (n // probe_bits, n % probe_bits) for n in range(15 * probe_bits)}
     code = probe = MIDDLE
     decision = False
     for n in range(cycles + 1):
         cycle = (time >= cal.edge(n) + 1e-9) & (time < cal.edge(n + 1) + 1e-9)
         if n in sweeps:
-            comparator, bit, trimmed = sweeps[n]
+            comparator, bit = sweeps[n]
             if bit == 0:
                 code = probe = MIDDLE
             else:
                 code = (code & ~probe if decision else code) | (probe >> 1)
                 probe >>= 1
-            step = cal.TRIMMED_STEP if trimmed else cal.UNTRIMMED_STEP
-            differential[cycle] = 1e-3 * THRESHOLDS_MV[comparator] + (code - MIDDLE + 0.5) * step
+            differential[cycle] = 1e-3 * THRESHOLDS_MV[comparator] + (code - MIDDLE + 0.5) * cal.PROBE_STEP
             active[cycle] = VDD
-            phase[cycle] = VDD if trimmed else 0.0
             if cal_high_in_probe:
                 mode[cycle] = VDD
             for b in range(4):
@@ -150,17 +140,15 @@ def write_record(folder, plan, untrimmed_mv=UNTRIMMED_MV, trimmed_mv=TRIMMED_MV,
             break
         level = np.interp(fire, time, differential)
         held = (time >= fire + 3e-9) & (time < fire + cal.PERIOD + 3e-9)
-        after_search = n > cal_fall
         for k in range(15):
-            offset = trimmed_mv[k] if after_search else untrimmed_mv[k]
-            outputs[k, held] = VDD if level > 1e-3 * (THRESHOLDS_MV[k] + offset) else 0.0
+            outputs[k, held] = VDD if level > 1e-3 * (THRESHOLDS_MV[k] + trimmed_mv[k]) else 0.0
         if n in sweeps:
             comparator = sweeps[n][0]
             decision = outputs[comparator][np.searchsorted(time, fire + 4e-9)] > VDD / 2
 
     columns = {"time": time, "v(clk)": clock, "v(lat)": latch, "v(cal)": mode,
                "v(yp)": 0.9 + differential / 2, "v(yn)": 0.9 - differential / 2,
-               "v(probe_active)": active, "v(probe_trimmed)": phase, "v(probe_release)": released}
+               "v(probe_active)": active, "v(probe_release)": released}
     for b in range(4):
         columns["v(probe_index%d)" % b] = index[b]
     for k in range(15):
@@ -188,56 +176,66 @@ def record(tmp_path_factory, plan):
 
 
 def test_schedule(plan):
-    start, stop = plan["untrimmed"]
-    assert (stop - start) / cal.PERIOD == pytest.approx(15 * cal.PROBE_BITS)
-    assert stop == pytest.approx(plan["release"])
     assert plan["trimmed"][0] == pytest.approx(plan["release"] + (cal.SYNC_CYCLES + cal.SEARCH_CYCLES + 1 + cal.SETTLE_CYCLES) * cal.PERIOD)
     assert (plan["trimmed"][1] - plan["trimmed"][0]) / cal.PERIOD == pytest.approx(15 * cal.PROBE_BITS)
     assert plan["stop"] > plan["trimmed"][1]
     assert cal.FIRST_EDGE < cal.START < cal.edge(1)
-    assert (plan["stop"] - cal.FIRST_EDGE) / cal.PERIOD <= 150
+    assert (plan["stop"] - cal.FIRST_EDGE) / cal.PERIOD <= 90
 
 
 def test_measure_known_offsets(record, plan):
     figures, details = cal.measure(record, VDD, plan)
-    assert details["trimmed_mv"] == pytest.approx(TRIMMED_MV, abs=TRIMMED_RESOLUTION_MV)
-    assert details["untrimmed_mv"] == pytest.approx(UNTRIMMED_MV, abs=UNTRIMMED_RESOLUTION_MV)
+    untrimmed = TRIMMED_MV - 1.965 * (np.array(CODES) - 15.5)
+    assert details["trimmed_mv"] == pytest.approx(TRIMMED_MV, abs=RESOLUTION_MV)
+    assert details["untrimmed_mv"] == pytest.approx(untrimmed, abs=RESOLUTION_MV)
     assert details["threshold_mv"] == pytest.approx(THRESHOLDS_MV, abs=1e-4)
     assert details["code"] == CODES
     assert details["gain"] == pytest.approx(GAIN, rel=1e-6)
     assert details["cal_cycles"] == 22
-    assert figures["offset_mv"] == pytest.approx(2.6, abs=TRIMMED_RESOLUTION_MV)
-    assert figures["offset_untrimmed_mv"] == pytest.approx(26.1, abs=UNTRIMMED_RESOLUTION_MV)
+    assert figures["offset_mv"] == pytest.approx(2.6, abs=RESOLUTION_MV)
+    # comparator 10 ends at code 29, 13.5 steps up, so it started 26.5 mV low
+    assert figures["offset_untrimmed_mv"] == pytest.approx(abs(-1.8 - 1.965 * 13.5), abs=RESOLUTION_MV)
     assert figures["offset_input_mv"] == pytest.approx(figures["offset_mv"] / details["gain"], rel=1e-9)
     assert figures["offset_untrimmed_input_mv"] == pytest.approx(figures["offset_untrimmed_mv"] / details["gain"], rel=1e-9)
 
 
 def test_measure_sign(tmp_path, plan):
-    write_record(str(tmp_path), plan, untrimmed_mv=-UNTRIMMED_MV, trimmed_mv=-TRIMMED_MV)
+    write_record(str(tmp_path), plan, trimmed_mv=-TRIMMED_MV)
     _, details = cal.measure(str(tmp_path), VDD, plan)
-    assert details["trimmed_mv"][7] == pytest.approx(-2.6, abs=TRIMMED_RESOLUTION_MV)
-    assert details["untrimmed_mv"][10] == pytest.approx(26.1, abs=UNTRIMMED_RESOLUTION_MV)
+    assert details["trimmed_mv"][7] == pytest.approx(-2.6, abs=RESOLUTION_MV)
+    assert details["trimmed_mv"][4] == pytest.approx(-1.3, abs=RESOLUTION_MV)
 
 
 def test_measure_worst_in_either_order(tmp_path, plan):
-    write_record(str(tmp_path), plan, untrimmed_mv=-UNTRIMMED_MV[::-1], trimmed_mv=-TRIMMED_MV[::-1])
+    write_record(str(tmp_path), plan, trimmed_mv=-TRIMMED_MV[::-1])
     figures, details = cal.measure(str(tmp_path), VDD, plan)
-    assert details["trimmed_mv"] == pytest.approx(-TRIMMED_MV[::-1], abs=TRIMMED_RESOLUTION_MV)
-    assert details["untrimmed_mv"] == pytest.approx(-UNTRIMMED_MV[::-1], abs=UNTRIMMED_RESOLUTION_MV)
-    assert figures["offset_mv"] == pytest.approx(2.6, abs=TRIMMED_RESOLUTION_MV)
-    assert figures["offset_untrimmed_mv"] == pytest.approx(26.1, abs=UNTRIMMED_RESOLUTION_MV)
+    assert details["trimmed_mv"] == pytest.approx(-TRIMMED_MV[::-1], abs=RESOLUTION_MV)
+    assert figures["offset_mv"] == pytest.approx(2.6, abs=RESOLUTION_MV)
+
+
+@pytest.mark.parametrize("codes, trimmed, worst", [([31, 0], [0.0, 0.0], 1.965 * 15.5),
+                                                  ([0, 31], [1.0, -1.0], 1.965 * 15.5 + 1.0),
+                                                  ([16, 15], [0.2, -0.3], 1.965 * 0.5 - 0.2)])
+def test_untrimmed_in_either_order(codes, trimmed, worst):
+    assert offsets.worst_magnitude(cal.untrimmed_mv(trimmed, codes)) == pytest.approx(worst, abs=1e-9)
+
+
+@pytest.mark.parametrize("codes", [[16, 32], [-1, 16], [16]])
+def test_untrimmed_garbled_codes(codes):
+    with pytest.raises(MeasureError):
+        cal.untrimmed_mv([0.0, 0.0], codes)
 
 
 def test_measure_out_of_reach(tmp_path, plan):
     trimmed = TRIMMED_MV.copy()
-    trimmed[4] = TRIMMED_REACH_MV + 1.0
-    trimmed[9] = -TRIMMED_REACH_MV - 0.5
+    trimmed[4] = REACH_MV + 1.0
+    trimmed[9] = -REACH_MV - 0.5
     write_record(str(tmp_path), plan, trimmed_mv=trimmed)
     with pytest.raises(MeasureError, match="2 trip points .* comparator 4"):
         cal.measure(str(tmp_path), VDD, plan)
     record = (tmp_path / "offsets.txt").read_text().splitlines()
     assert record[5].split()[0] == "4" and record[5].split()[4] == "nan"
-    assert float(record[1].split()[4]) == pytest.approx(TRIMMED_MV[0], abs=TRIMMED_RESOLUTION_MV)
+    assert float(record[1].split()[4]) == pytest.approx(TRIMMED_MV[0], abs=RESOLUTION_MV)
     assert "comparator 9" in record[-1]
 
 
@@ -329,6 +327,6 @@ def test_deck(plan):
     controller = next(line for line in lines if line.startswith("actrl "))
     inputs, outputs = [group.split("]")[0].split() for group in controller.split("[")[1:3]]
     assert inputs[:3] == ["d_clk", "d_start", "d_cmp0"]
-    assert len(inputs) == 17 and len(outputs) == 75 + 2 + 4 + 3 + 4 + cal.PROBE_BITS
+    assert len(inputs) == 17 and len(outputs) == 75 + 2 + 4 + 2 + 4 + cal.PROBE_BITS
     assert 'sim_args=["cal_bench.vvp"]' in text
     assert "set num_threads=1" in lines and "set xtrtol=7" in lines
