@@ -18,9 +18,12 @@ VREFP = 1.4
 VREFN = 0.4
 COMPARATORS = 15
 
-# gain from the modulator input to the adder output, at the schematic's tt figure;
-# the probe scales its input by it, and every offset is read at the adder output
-ADDER_GAIN = 0.21
+# the adder's gain moves with its parasitic capacitance, so the bench steps u by GAIN_STEP
+# in the cycle before the search, holds the adder output that results, and scales the
+# probe's input by their ratio; every offset is read at the adder output itself
+GAIN_STEP = 0.4
+GAIN_CYCLE = 1
+HOLD_WINDOW = (35e-9, 45e-9)
 
 # bench sources of u, x1 and x2
 INPUT_RESISTANCE = 50
@@ -106,6 +109,7 @@ def deck(header, netlist, root, vdd, plan):
         "rthreshold{k} threshold{k}_raw threshold{k} 10k\n"
         "cthreshold{k} threshold{k} 0 {c:g}".format(k=k, j=COMPARATORS - 1 - k, c=THRESHOLD_FILTER / 10e3)
         for k in range(COMPARATORS))
+    hold = [edge(GAIN_CYCLE) + t for t in HOLD_WINDOW]
     integrators = "\n".join("r%s cm %s %d" % (node, node, INTEGRATOR_RESISTANCE) for node in ["x1p", "x1n", "x2p", "x2n"])
 
     return f"""* gemsig quantizer calibration and comparator offsets through the adder
@@ -139,9 +143,15 @@ xclkgen clk cal {" ".join(phases)} lat calo calob vpwr 0 clkgen
 * probe levels around each threshold, offered at the modulator input
 {filters}
 bcentre centre 0 v = {chosen}
-binp inp_source 0 v = {VCM} + 0.5 * ({offered}) / {ADDER_GAIN}
+vgainstep gainstep 0 pwl(0 0 {edge(GAIN_CYCLE):.6g} 0 {edge(GAIN_CYCLE) + 1e-9:.6g} {GAIN_STEP} {edge(GAIN_CYCLE + 1):.6g} {GAIN_STEP} {edge(GAIN_CYCLE + 1) + 1e-9:.6g} 0)
+bydiff ydiff 0 v = v(yp) - v(yn)
+vhold hold 0 pwl(0 0 {hold[0]:.6g} 0 {hold[0] + 1e-9:.6g} 1 {hold[1]:.6g} 1 {hold[1] + 1e-9:.6g} 0)
+shold ydiff held hold 0 sampler
+.model sampler sw(vt=0.5 vh=0.2 ron=100 roff=1e16)
+cheld held 0 1p
+binp inp_source 0 v = {VCM} + 0.5 * (v(gainstep) + ({offered}) * {GAIN_STEP} / max(v(held), 1e-3))
 rinp inp_source inp {INPUT_RESISTANCE}
-binn inn_source 0 v = {VCM} - 0.5 * ({offered}) / {ADDER_GAIN}
+binn inn_source 0 v = {VCM} - 0.5 * (v(gainstep) + ({offered}) * {GAIN_STEP} / max(v(held), 1e-3))
 rinn inn_source inn {INPUT_RESISTANCE}
 
 * integrator outputs held at the common mode
