@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 
 
@@ -5,7 +7,14 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, names):
+def read_table(path, names=None, pairs=False):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    With pairs, the columns after the scale are the real and imaginary parts of complex vectors,
+    which wrdata writes under one name twice. Without names, every column is returned.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError("missing %s" % path)
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -20,21 +29,33 @@ def read_table(path, names):
     except OSError as error:
         raise MeasureError("cannot read %s: %s" % (path, error))
 
-    if not rows:
+    if not header or not rows:
         raise MeasureError("%s holds no data" % path)
     width = {len(row) for row in rows}
     if len(width) != 1 or width.pop() != len(header):
         raise MeasureError("%s has rows that do not match its header" % path)
-
     data = np.array(rows)
-    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError("%s: %s is not monotonic" % (path, header[0]))
+
+    columns = {header[0].lower(): data[:, 0]}
+    if pairs:
+        vectors = header[1:]
+        if len(vectors) % 2 or vectors[0::2] != vectors[1::2]:
+            raise MeasureError("%s does not hold complex vectors in pairs" % path)
+        for index, name in enumerate(vectors[0::2]):
+            columns[name.lower()] = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+    else:
+        for index, name in enumerate(header[1:], start=1):
+            columns[name.lower()] = data[:, index]
+
+    if names is None:
+        return columns
     table = {}
     for name in names:
         if name.lower() not in columns:
             raise MeasureError("%s has no column %s" % (path, name))
         table[name] = columns[name.lower()]
-    if np.any(np.diff(table[names[0]]) < 0):
-        raise MeasureError("%s: time is not monotonic" % path)
     return table
 
 

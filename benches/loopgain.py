@@ -10,41 +10,22 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import conversion as cv  # noqa: E402
+
 CONFIGS = ("_i1p1", "_i1p2", "_i2p1", "_i2p2")
 
 # below this the held phases are set by switch leakage, which a clocked circuit never sees
 MARGIN_FROM_HZ = 1e4
 
 
-class BenchError(Exception):
-    pass
+BenchError = cv.MeasureError
 
 
 def read_wrdata(path):
-    """Complex vectors written by ngspice wrdata with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise BenchError("missing %s" % path)
-    with open(path) as f:
-        header = f.readline().split()
-        rows = []
-        for number, line in enumerate(f, start=2):
-            if not line.strip():
-                continue
-            try:
-                rows.append([float(x) for x in line.split()])
-            except ValueError:
-                raise BenchError("%s line %d is not numeric" % (path, number))
-    if not header or header[0] != "frequency":
+    vectors = cv.read_table(path, pairs=True)
+    if "frequency" not in vectors:
         raise BenchError("%s has no frequency column" % path)
-    names = header[1:]
-    if len(names) % 2 or names[0::2] != names[1::2]:
-        raise BenchError("%s does not hold complex vectors in pairs" % path)
-    data = np.array(rows)
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
-        raise BenchError("%s has ragged or too few rows" % path)
-    vectors = {"frequency": data[:, 0]}
-    for k, name in enumerate(names[0::2]):
-        vectors[name] = data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k]
     return vectors
 
 

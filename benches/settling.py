@@ -5,33 +5,11 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import conversion as cv  # noqa: E402
 
-class BenchError(Exception):
-    pass
 
-
-def read_columns(path, names):
-    if not os.path.isfile(path):
-        raise BenchError("missing %s" % path)
-    with open(path) as f:
-        header = f.readline().split()
-        rows = []
-        for number, line in enumerate(f, start=2):
-            if not line.strip():
-                continue
-            try:
-                rows.append([float(x) for x in line.split()])
-            except ValueError:
-                raise BenchError("%s line %d is not numeric" % (path, number))
-    data = np.array(rows)
-    if data.ndim != 2 or data.shape[0] < 3 or data.shape[1] != len(header):
-        raise BenchError("%s has ragged or too few rows" % path)
-    columns = {}
-    for name in names:
-        if name not in header:
-            raise BenchError("%s has no column %s" % (path, name))
-        columns[name] = data[:, header.index(name)]
-    return columns
+BenchError = cv.MeasureError
 
 
 def crossing(time, signal, level, rising, after=None):
@@ -83,7 +61,7 @@ def main(argv):
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
     options = parser.parse_args(argv[1:])
     try:
-        columns = read_columns(os.path.join(options.folder, "settle_out.txt"), ["time", "v(x1p)", "v(x1n)", "v(p2)"])
+        columns = cv.read_table(os.path.join(options.folder, "settle_out.txt"), ["time", "v(x1p)", "v(x1n)", "v(p2)"])
         time = columns["time"]
         output = columns["v(x1p)"] - columns["v(x1n)"]
         half = options.vdd / 2
