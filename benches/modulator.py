@@ -1,4 +1,5 @@
 import os
+import resource
 import subprocess
 import sys
 
@@ -8,9 +9,10 @@ import conversion as cv
 PERIOD = 100e-9
 RAMP = 200e-9
 RELEASE = 0.5e-6
-CAL_ALLOWANCE = 30
+CAL_CYCLE_LIMIT = 64
 SETTLE_CYCLES = 16
 WINDOW_CYCLES = 128
+MAX_STEP = 10e-9
 VCM = 0.9
 VREFP = 1.4
 VREFN = 0.4
@@ -31,7 +33,7 @@ def vector(prefix, count):
     return " ".join("%s%d" % (prefix, index) for index in range(count))
 
 
-def deck(header, netlist, root, vdd, vin_fs, stop):
+def deck(header, netlist, root, vdd, vin_fs, stop, profile=False):
     vin = vin_fs * FULL_SCALE
     levels = "\n".join(".include %s/spice/%s.spice" % (root, name) for name in LEVELS_SPICE)
     trim = vector("trim", 75)
@@ -77,13 +79,15 @@ abridge_out [{vector("d_trim", 75)} d_cal d_cal_done {vector("d_dout", 4)}] [{tr
 
 xdut vpwr 0 inp inn refp refn cm ibias_node clk cal {trim} {cmp} gemsig
 
-* xspice devices drop trtol to 1 unless told otherwise, which doubles the run
+* xspice devices drop trtol to 1 unless told otherwise, which doubles the run; the step
+* between edges is left to the truncation error up to a tenth of a half period
 .option klu xtrtol=7
-.tran 2n {stop} uic
+.tran 2n {stop:g} 0 {MAX_STEP:g} uic
 .control
 set num_threads=1
 save v(clk) v(cal) v(cal_done) {" ".join("v(%s)" % name for name in dout.split())} i(vsupply)
-run
+{finish(vdd) if not profile else "run"}
+{"rusage all" if profile else ""}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -92,6 +96,44 @@ quit
 .endc
 .end
 """
+
+
+def longest_stop():
+    return RELEASE + (CAL_CYCLE_LIMIT + 1 + SETTLE_CYCLES + WINDOW_CYCLES + 2) * PERIOD
+
+
+def finish(vdd):
+    # pause when cal_done rises, then run exactly the cycles that measure() reads, so that a
+    # calibration of any length up to the limit is recorded without spare cycles; resume after a
+    # run that was never paused would start the whole analysis again, hence the guard
+    tail = (SETTLE_CYCLES + WINDOW_CYCLES + 2) * PERIOD
+    return f"""stop when v(cal_done) > {0.75 * vdd:g} when time > {RELEASE:g}
+run
+let paused = time[length(time) - 1]
+if paused < {longest_stop() - PERIOD:g}
+  let finish = paused + {tail:g}
+  delete all
+  stop when time > finish
+  resume
+end"""
+
+
+def run_statistics(text):
+    """Time points, rejected points, Newton iterations and analysis time from ngspice's rusage all."""
+    keys = {"Accepted timepoints": "points", "Rejected timepoints": "rejected",
+            "Transient iterations": "iterations", "Transient analysis time": "analysis_s"}
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() in keys:
+            try:
+                found[keys[name.strip()]] = float(value)
+            except ValueError:
+                raise cv.MeasureError("unreadable rusage line: %s" % line.strip())
+    missing = [name for name in keys if keys[name] not in found]
+    if missing:
+        raise cv.MeasureError("rusage gave no %s" % ", ".join(missing))
+    return found
 
 
 def measure(table, vdd, vin_fs):
@@ -141,21 +183,41 @@ def main():
         os.remove(link)
     os.symlink(vvp, link)
 
-    stop = RELEASE + (CAL_ALLOWANCE + SETTLE_CYCLES + WINDOW_CYCLES + 2) * PERIOD
+    # a profile run stops after a number of clock cycles from power-up and reports its cost only
+    cycles = os.environ.get("SIGNOFF_CYCLES")
+    profile = bool(cycles)
+    stop = RAMP + int(float(cycles)) * PERIOD if profile else longest_stop()
     path = os.path.join(folder, "modulator.sp")
     with open(path, "w") as handle:
-        handle.write(deck(header, netlist, root, vdd, vin_fs, stop))
+        handle.write(deck(header, netlist, root, vdd, vin_fs, stop, profile))
 
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(folder, "ngspice.log"), "w") as handle:
         handle.write(run.stdout + run.stderr)
     if run.returncode != 0:
         sys.exit("modulator: ngspice failed (exit %d), see ngspice.log" % run.returncode)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     try:
         cv.check_cosim_log(run.stdout + run.stderr)
     except cv.MeasureError as error:
         sys.exit("modulator: %s" % error)
+
+    if profile:
+        try:
+            statistics = run_statistics(run.stdout)
+        except cv.MeasureError as error:
+            sys.exit("modulator: %s" % error)
+        count = int(float(cycles))
+        print("profile_cycles = %d" % count)
+        print("cpu_s = %.1f" % cpu)
+        print("cpu_per_cycle_s = %.2f" % (cpu / count))
+        print("points_per_cycle = %.1f" % (statistics["points"] / count))
+        print("rejected_per_cycle = %.1f" % (statistics["rejected"] / count))
+        print("iterations_per_point = %.2f" % (statistics["iterations"] / (statistics["points"] + statistics["rejected"])))
+        return
 
     names = ["time", "v(clk)", "v(cal)", "v(cal_done)"] + ["v(dout%d)" % bit for bit in range(4)] + ["i(vsupply)"]
     try:

@@ -66,3 +66,52 @@ def test_measure_short_record_fails():
     table = {name: values[keep] for name, values in table.items()}
     with pytest.raises(cv.MeasureError):
         mod.measure(table, VDD, 0.0)
+
+
+def cut_after_done(table, extra):
+    done = cv.crossings(table["time"], table["v(cal_done)"], VDD / 2, rising=True)[0]
+    tail = (mod.SETTLE_CYCLES + mod.WINDOW_CYCLES + 2) * mod.PERIOD
+    keep = table["time"] <= done + tail + extra
+    return {name: values[keep] for name, values in table.items()}
+
+
+def test_finish_records_the_whole_window():
+    release_edge = int(np.ceil((mod.RELEASE - mod.RAMP - 5e-9) / mod.PERIOD))
+    codes = [0] * 16 + [9, 10, 10, 9] * 32 + [0] * 20
+    table = record(codes, release_edge + 23, release_edge + 24)
+    assert mod.measure(cut_after_done(table, 0.0), VDD, 0.25)["mean_code"] == pytest.approx(9.5)
+    # two cycles less than the deck runs after cal_done loses the end of the window
+    with pytest.raises(cv.MeasureError):
+        mod.measure(cut_after_done(table, -2 * mod.PERIOD), VDD, 0.25)
+
+
+def test_finish_deck_text():
+    text = mod.finish(VDD)
+    assert "when time > %g" % mod.RELEASE in text
+    assert "v(cal_done) > %g" % (0.75 * VDD) in text
+    assert "%g" % ((mod.SETTLE_CYCLES + mod.WINDOW_CYCLES + 2) * mod.PERIOD) in text
+    assert mod.longest_stop() > mod.RELEASE + (mod.CAL_CYCLE_LIMIT + mod.SETTLE_CYCLES + mod.WINDOW_CYCLES) * mod.PERIOD
+
+
+RUSAGE = """Total iterations = 20524
+Transient iterations = 20524
+Transient timepoints = 4420
+Accepted timepoints = 3465
+Rejected timepoints = 955
+Total analysis time (seconds) = 294.653
+Transient analysis time = 294.494
+"""
+
+
+def test_run_statistics():
+    found = mod.run_statistics(RUSAGE)
+    assert found == {"points": 3465, "rejected": 955, "iterations": 20524, "analysis_s": 294.494}
+
+
+def test_run_statistics_missing_or_garbled():
+    with pytest.raises(cv.MeasureError, match="Rejected timepoints"):
+        mod.run_statistics(RUSAGE.replace("Rejected", "Dropped"))
+    with pytest.raises(cv.MeasureError, match="unreadable"):
+        mod.run_statistics(RUSAGE.replace("= 3465", "= many"))
+    with pytest.raises(cv.MeasureError):
+        mod.run_statistics("")
