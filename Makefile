@@ -10,9 +10,10 @@ VDD ?= 1.8
 T ?= 27
 VIN ?= 0
 SEEDS ?= 10
+CYCLES ?= 20
 CORNERS := tt ss ff
 
-.PHONY: all netlists tools sch cal test unit signoff
+.PHONY: all netlists tools sch profile cal test unit signoff
 
 all: netlists cosim
 
@@ -36,6 +37,10 @@ check-corner:
 
 sch: check-corner all
 	signoff sim signoff/gemsig.toml modulator --corner $(CORNER) --at vdd=$(VDD) --at temp=$(T) --at vin_fs=$(VIN) --out build/sch-run
+
+# cost of the first CYCLES clock cycles of the modulator run
+profile: check-corner all
+	signoff sim signoff/gemsig.toml modulator --corner $(CORNER) --at vin_fs=$(VIN) --at cycles=$(CYCLES) --out build/profile-run
 
 cal: all
 	@for corner in $(CORNERS); do \

@@ -59,6 +59,7 @@ The first cut is built to the schematic level: every analog block as transistors
 ```
 make sch CORNER=tt VDD=1.8 T=27 VIN=0.25   # whole modulator from reset at one corner, prints the averaged output code
 make test                                  # netlists, cosim build, unit tests, logic tests and signoff run
+make profile CORNER=ss VIN=0.25            # CPU time, time points and iterations of the first 20 cycles of the modulator run
 ```
 
 `make cal SEEDS=10` runs the quantizer's calibration over fixed mismatch seeds at every corner and prints comparator offsets before and after trim. CORNER is one of tt, ss and ff.
