@@ -80,7 +80,7 @@ abridge_out [{vector("d_trim", 75)} d_cal d_cal_done {vector("d_dout", 4)}] [{tr
 xdut vpwr 0 inp inn refp refn cm ibias_node clk cal {trim} {cmp} gemsig
 
 * xspice devices drop trtol to 1 unless told otherwise, which doubles the run; the step
-* between edges is left to the truncation error up to a tenth of a half period
+* between edges is left to the truncation error up to {MAX_STEP * 1e9:g} ns
 .option klu xtrtol=7
 .tran 2n {stop:g} 0 {MAX_STEP:g} uic
 .control

@@ -1,84 +1,392 @@
 CPU time
 ========
 
-The modulator bench simulates the whole circuit (about 1,900 MOS devices) from a supply ramp through
-reset, calibration and 144 conversion cycles, 18.1 us of transient in all. Every run is one ngspice
-thread on this machine (8 cores, shared with other runs while these figures were taken).
+The modulator bench simulates the whole circuit from a supply ramp through reset, calibration and
+the 144 cycles that its measurement reads. The first cut has 1,794 MOS devices, 1,065 of them in the
+fifteen comparators, 512 in the sixteen DAC units and 92 in clkgen. In a profile of that run about
+77% of the CPU time is spent loading the matrix (evaluating every device at every Newton iteration)
+and 11% factoring it, so the CPU time is close to the number of devices times the number of Newton
+iterations. The iterations are the time points, accepted and rejected, times the iterations each
+point takes. Every lever below therefore removes devices, time points or cycles, and none changes a
+measurement or a row.
 
-Timing before the bench was written
------------------------------------
+Method
+------
 
-A 20-cycle run of the whole circuit at ss (1.71 V, -40 C) was timed first, from a deck built by
-benches/modulator.py with the stop time cut to 2.2 us. It covers the supply ramp, reset and the
-first cycles of calibration.
+A profile run stops a fixed number of clock cycles after power-up and prints its cost instead of its
+figures::
 
-.. list-table::
+  signoff sim signoff/gemsig.toml modulator --corner ss --at vin_fs=0.25 --at cycles=20 --out build/NAME
+
+which ``make profile CORNER=ss VIN=0.25`` runs.
+
+With ``cycles`` set, benches/modulator.py writes the same deck with the stop time at
+``RAMP + cycles x PERIOD`` (2.2 us for 20 cycles) and ``rusage all`` after the run, and prints the
+CPU time of ngspice, the accepted and rejected time points and the Newton iterations. No row names
+``cycles``, so ``signoff run`` never sets it. The first-cut figures below come from the deck that the
+committed bench wrote, cut the same way by hand. The position of the points in the clock cycle comes
+from the time column of modulator.txt, which holds every accepted point, counted in windows after
+each rising and falling edge of CLK (p2 ends after the rising edge, p1 after the falling edge).
+
+The CPU seconds were taken on this machine (8 cores) while five to eight other simulations ran, and
+the same deck varied by about 5% between runs. The iteration counts do not depend on the machine,
+so the levers are compared on both.
+
+Profile of the first cut
+------------------------
+
+.. list-table:: Cost at ss (1.71 V, -40 C), +0.25 FS
    :header-rows: 1
 
-   * - Solver settings
-     - Span
-     - CPU time
-     - CPU per cycle
-   * - sparse solver, time step 0.2 ns (first try)
-     - 0.5 us at ss
-     - 206 s
-     - about 40 s
-   * - KLU, time step 2 ns
-     - 2.2 us at ss
-     - 324 s
-     - 16 s
-   * - KLU, time step 2 ns, xtrtol 7 (as committed)
-     - 2.2 us at ss
-     - 138 s
-     - 6.9 s
+   * - Run
+     - Cycles
+     - Accepted points a cycle
+     - Rejected points a cycle
+     - Iterations a point
+     - CPU a cycle
+     - CPU
+   * - modulator, 20-cycle profile
+     - 20
+     - 173
+     - 48
+     - 4.6
+     - 14.7 s
+     - 295 s
+   * - modulator, whole run
+     - 181
+     - 168
+     - (not counted)
+     - (not counted)
+     - about 13 s
+     - about 40 min
+   * - cal, whole run
+     - 123
+     - 152
+     - 51
+     - 4.5
+     - 9.0 s
+     - 18.4 min
 
-The first two rows ran with a quantizer whose supply was cut off (doc/failures/supply_node_parameter.md),
-so their comparators did not switch. Almost all time steps fall in the 10 ns after each clock edge,
-where the phases, the comparators and the DAC switches move one after another. ngspice drops trtol
-to 1 for a deck with XSPICE devices (the bridges and d_cosim), which about doubles the time steps, so
-the bench sets xtrtol back to 7.
-
-Tolerance check
----------------
-
-Looser tolerances were tried on a 5 us run at tt with a DC input of +0.25 FS and compared on the 21
-output codes after calibration. The ideal mean is 9.5.
-
-.. list-table::
+.. list-table:: Accepted time points a cycle after each clock edge, modulator at ss, 20-cycle profile
    :header-rows: 1
 
-   * - Settings
-     - CPU time
-     - Mean of 21 codes
-     - Code pattern
-   * - defaults
-     - 689 s
-     - 9.476
-     - regular (9, 10, 10, 9)
-   * - reltol 3e-3, chgtol 1e-13
-     - 308 s
-     - 9.571
-     - irregular
-   * - reltol 3e-3, chgtol 1e-12
-     - 172 s
-     - 9.619
-     - irregular
-   * - reltol 3e-3, chgtol 1e-13, xtrtol 7
-     - 181 s
-     - 9.381
-     - irregular, codes from 5 to 12
-   * - defaults, xtrtol 7 (committed)
-     - 334 s
-     - 9.524
-     - regular (9, 10, 10, 9)
+   * - Window after the edge
+     - 0 to 0.5 ns
+     - 0.5 to 1.5 ns
+     - 1.5 to 3 ns
+     - 3 to 6 ns
+     - 6 to 12 ns
+     - 12 to 25 ns
+     - 25 to 50 ns
+   * - CLK rises (p2 ends, p1 starts)
+     - 7.1
+     - 8.9
+     - 12.2
+     - 12.3
+     - 18.2
+     - 6.9
+     - 15.1
+   * - CLK falls (p1 ends, comparators fire, p2 starts)
+     - 7.0
+     - 9.6
+     - 8.4
+     - 16.5
+     - 21.9
+     - 6.8
+     - 15.9
 
-The loose settings let the loop wander by several codes, so the bench keeps the default tolerances
-and only restores trtol.
+The cal row comes from the deck that benches/cal.py writes, run without mismatch with
+``rusage all`` in place of ``rusage time``. Its quantizer, ladder and clkgen have 1,157 MOS devices,
+and its cost a point is in proportion to that count.
 
-Whole runs in CI
-----------------
+The figures show four things:
 
-In the `make test` run on commit 1d2edd9 (a fresh clone, 8 runs at a time on 8 cores), a modulator run
-took about 20 minutes of wall time, about 6.6 s a cycle, and a cal run about 9 minutes. Both are over
-the plan's budgets of 8 and 1.5 CPU minutes, and the trim deck (about 100 s a run) is over its
-budget of 1 minute. The whole of `.ci/run` took 82 minutes of wall time (521 CPU minutes) on 8 cores, against the plan's 30 minutes.
+- About 120 of the 167 points a cycle fall in the 12 ns after the two clock edges. There the phases,
+  their complements and delayed copies, the latch clock, the comparators and the DAC switches move
+  one after another, and each gate transition of a chain costs about five points.
+- The other 45 points fall in the quiet part of each phase and were set by the 2 ns step limit,
+  because ngspice takes the print step of ``.tran 2n`` as the largest step when no limit is given.
+- Every rejected point is rejected on truncation error. With ``itl4=30`` instead of 10 the counts
+  of points, rejected points and iterations were exactly the same.
+- Calibration and conversion cycles cost the same (167.6 and 169.4 points a cycle in the whole run),
+  so a 20-cycle profile stands for the whole run.
+
+Levers
+------
+
+Each lever was measured on the 20-cycle profile at ss, on top of the 10 ns step limit where the
+table says so. A lever was kept only where the codes of a whole run at tt, +0.25 FS, did not change
+(next section).
+
+.. list-table:: Levers on the 20-cycle profile at ss
+   :header-rows: 1
+
+   * - Lever
+     - Accepted points a cycle
+     - Rejected a cycle
+     - Iterations a cycle
+     - CPU a cycle
+     - Kept
+   * - first cut
+     - 173
+     - 48
+     - 1,026
+     - 14.7 s
+     -
+   * - step limit 10 ns (``.tran 2n STOP 0 10n``)
+     - 150
+     - 48
+     - 957
+     - 14.2 s
+     - yes
+   * - and itl4=30
+     - 150
+     - 48
+     - 957
+     - 13.8 s
+     - no, no change
+   * - and method=gear
+     - 264
+     - 105
+     - 1,616
+     - 23.8 s
+     - no, slower
+   * - and bypass=1
+     - 151
+     - 49
+     - 991
+     - 13.8 s
+     - no, within the spread of the machine
+   * - and vntol=1e-5, abstol=1e-10
+     - 148
+     - 48
+     - 932
+     - 15.0 s
+     - no, within the spread of the machine
+   * - and xtrtol=14
+     - 100
+     - 19
+     - 671
+     - 9.2 s
+     - no, codes at tt
+   * - and clkgen with 80 MOS, feedback delay at L = 1.55 um
+     - 129
+     - 43
+     - 848
+     - 11.9 s
+     - no, codes at tt
+   * - and clkgen with 80 MOS, feedback delay at L = 1.6 um
+     - 134
+     - 46
+     - 966
+     - 14.2 s
+     - no, codes at tt
+
+The clkgen version with 80 MOS had the same ports and the first cut's phases within 0.07 ns at all
+nine corner and temperature points of a standalone deck with lumped loads. Its feedback delay was
+two inverters of L = 1.55 um instead of four of L = 1 um, and its calibration buffer two inverters
+instead of four. It removed about 20 points a cycle, but it spread the codes at tt (next section) and
+is not used. The failure notes hold its record.
+
+The run now also stops as soon as its measurement is complete. It pauses when cal_done rises, and
+then runs the 16 settling cycles, the 128 averaging cycles and two more. A calibration of any length
+up to the specification's 64 cycles is still recorded in full, where the first cut ran a fixed 30
+cycles of allowance. A run at the typical 22 cycles is 174 cycles instead of 181.
+
+Levers that were not taken: an earlier reset release saves about one cycle in a hundred and was not
+worth a change to the calibration's start-up; the delayed phases could rise together with p1 and p2
+(they only need to lag at the falling edge), which would merge two of the edge groups, but that
+changes the phases.
+
+Codes at tt
+-----------
+
+Every option and every change to clkgen was checked on whole runs at tt, +0.25 FS, against the
+first cut, on the codes that the bench averages (ideal mean 9.5). Without mismatch the quantizer
+input comes within a few millivolts of a threshold in many cycles, so a small change in timing or in
+the truncation error flips single decisions and the loop then shifts its 9, 10 pattern. The check
+therefore looks at the mean and at the spread of the codes, not at each cycle.
+
+.. list-table:: 128 averaged codes of whole runs at tt, +0.25 FS
+   :header-rows: 1
+
+   * - Run
+     - Mean code
+     - Codes
+     - Codes other than 9 and 10
+     - CPU
+   * - first cut
+     - 9.5078
+     - 8 to 11
+     - 16
+     - about 43 min
+   * - step limit 10 ns, clkgen with 80 MOS (K at L = 1.55 um), stop after the window
+     - 9.5078
+     - 7 to 11
+     - 30
+     - about 34 min
+   * - the same and xtrtol=10
+     - 9.5156
+     - 7 to 12
+     - 59
+     - 25.4 min
+   * - the same and xtrtol=14
+     - 9.5000
+     - 8 to 11
+     - 14
+     - 22.1 min
+
+At xtrtol=10 the loop wanders (codes from 7 to 12, 59 of 128 away from 9 and 10), while xtrtol=14
+happened to give a pattern as regular as the first cut's. A truncation tolerance whose effect on the
+codes is not even monotonic cannot be bounded by one check at one corner, so neither value is used
+and the bench keeps xtrtol=7.
+
+The second row spread more than the first cut, so the step limit and the clkgen change were checked
+one at a time on the first 64 of the averaged codes.
+
+.. list-table:: First 64 averaged codes at tt, +0.25 FS
+   :header-rows: 1
+
+   * - Run
+     - Mean code
+     - Codes
+     - Codes other than 9 and 10
+   * - first cut
+     - 9.5000
+     - 8 to 11
+     - 4
+   * - step limit 10 ns alone
+     - 9.5156
+     - 9 and 10
+     - 0
+   * - clkgen with 80 MOS (K at L = 1.55 um) alone
+     - 9.5000
+     - 8 to 11
+     - 15
+   * - both
+     - 9.5000
+     - 7 to 11
+     - 17
+   * - both, with the clkgen delay at L = 1.6 um
+     - 9.4844
+     - 7 to 11
+     - 8
+
+The step limit keeps the pattern. The clkgen change spread it, although the standalone deck showed
+the same timing at ss within 0.01 ns. In the modulator at ss the same change shortened the time from
+the latch clock to p2 (the comparators' decision window) from 2.67 ns to 2.56 ns, because the real
+loads and supply differ from the lumped ones. A longer delay (L = 1.6 um, window 2.64 ns) spread the
+codes less but still gave a 7. The bench therefore keeps the step limit and the first-cut clkgen.
+
+Whole runs and CI
+-----------------
+
+The whole runs at tt give the saving on a whole run. The first cut took about 43 CPU minutes for
+181 cycles (14.4 s a cycle). With the step limit and the new stop, the 109-cycle check run took
+11.8 s a cycle, so a whole run of 174 cycles takes about 34 minutes, 22% less. The same levers
+gave 7% fewer iterations a cycle on the 20-cycle profile at ss. A small change in timing moves the
+cost of a run by up to 12% (on the 20-cycle profile at ss, the 80-MOS clkgen took 848 iterations a
+cycle with its delay at L = 1.55 um and 966 at L = 1.6 um), mostly through the comparators that
+calibration leaves balanced within a fraction of a millivolt, whose decisions take many Newton
+iterations. A single run therefore does not resolve savings of a few percent, and the saving of a
+whole run lies between these two figures.
+
+These CPU times are about twice those of the CI record in the table below, which was taken on the
+same kind of machine with 8 runs at a time (a modulator run at ss took about 20 minutes there and
+about 40 here). The estimate scales that record by the savings measured here.
+
+.. list-table:: CPU minutes of one CI run, first cut and estimate
+   :header-rows: 1
+
+   * - Benches
+     - Runs
+     - First cut (CI record)
+     - Estimate with these levers
+   * - modulator
+     - 9
+     - 180
+     - 140 to 160
+   * - cal
+     - 30
+     - 270
+     - 270 before its rewrite, plus the new comparator's share
+   * - trim, ota, settle and the planted fault
+     - 36
+     - about 70
+     - about 70
+   * - whole CI run
+     -
+     - 521 (82 min on 8 cores)
+     - about 480 to 500 (at least 60 min on 8 cores)
+
+The modulator bench now fits the budget of 20 CPU minutes a run on the machine of the CI record
+(about 16 to 18 minutes), but not the aim of 10 to 12, and not on this machine under load. The whole
+CI run stays over its 45 minutes, because the cal bench alone is more than half of it: at 18 CPU
+minutes a run at ss here (budget 4) it needs a cut of about five times, which only its rewrite can
+give. Further cuts in the modulator need fewer devices that only switch. The 16 DAC units carry 20
+MOS each of gating logic (two inverters on the bit inputs, two NAND3 with p2d and two output
+inverters), 320 in all or 18% of the modulator's devices. NOR2 gates on p2db (which clkgen already
+makes) and the two latch outputs would save 128 of them and one gate stage at every p2d edge, on
+condition that the comparator's output latch never holds both outputs low.
+
+Comparator with preamplifiers
+-----------------------------
+
+The comparator with a preamplifier ahead of each StrongARM (cmp_unit of 75 MOS instead of 71, and
+22 MOS of trim levels and preamplifier bias in the ladder) takes the modulator from 1,794 to 1,876
+MOS. The plan allows its CPU a cycle to grow by at most 25%. Both runs of each pair used the same
+bench (10 ns step limit, stop after the window) and the same clkgen, and differ only in the
+quantizer. The command is the profile run above::
+
+  make profile CORNER=ss VIN=0.25
+
+.. list-table:: 20-cycle profile at ss, first-cut comparator and comparator with preamplifiers
+   :header-rows: 1
+
+   * - clkgen
+     - Comparator
+     - Accepted points a cycle
+     - Rejected a cycle
+     - Iterations a cycle
+     - CPU a cycle
+   * - first cut (kept)
+     - first cut
+     - 147.3
+     - 47.9
+     - 962
+     - 13.42 s
+   * - first cut (kept)
+     - preamplifiers
+     - 151.1
+     - 47.0
+     - 994
+     - 14.99 s (+12%)
+   * - 80 MOS, delay at L = 1.55 um
+     - first cut
+     - 128.2
+     - 42.7
+     - 853
+     - 12.39 s
+   * - 80 MOS, delay at L = 1.55 um
+     - preamplifiers
+     - 128.8
+     - 42.0
+     - 880
+     - 13.42 s (+8%)
+   * - 80 MOS, delay at L = 1.6 um
+     - first cut
+     - 134.4
+     - 45.9
+     - 966
+     - 14.23 s
+   * - 80 MOS, delay at L = 1.6 um
+     - preamplifiers
+     - 126.8
+     - 41.9
+     - 838
+     - 12.75 s (-10%)
+
+With the clkgen that the bench keeps, the new comparator costs 3% more iterations and 12% more CPU
+a cycle, for 4.6% more devices, inside the 25% that the plan allows. With either 80-MOS clkgen the
+change was -10% to +8%, which is the spread that any change in timing gives. These profiles cover calibration cycles, where the comparators decide on
+balanced inputs. No whole run was made with the new comparator.
