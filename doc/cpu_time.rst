@@ -27,6 +27,8 @@ CPU time of ngspice, the accepted and rejected time points and the Newton iterat
 committed bench wrote, cut the same way by hand. The position of the points in the clock cycle comes
 from the time column of modulator.txt, which holds every accepted point, counted in windows after
 each rising and falling edge of CLK (p2 ends after the rising edge, p1 after the falling edge).
+Rejected points and iterations are counted by ngspice for the whole run only, so their position
+in the cycle was not measured.
 
 The CPU seconds were taken on this machine (8 cores) while five to eight other simulations ran, and
 the same deck varied by about 5% between runs. The iteration counts do not depend on the machine,
@@ -67,7 +69,7 @@ Profile of the first cut
      - 9.0 s
      - 18.4 min
 
-.. list-table:: Accepted time points a cycle after each clock edge, modulator at ss, 20-cycle profile
+.. list-table:: Accepted time points a cycle after each clock edge, modulator at ss, 19 whole cycles of the 20-cycle profile
    :header-rows: 1
 
    * - Window after the edge
@@ -191,12 +193,13 @@ is not used. The failure notes hold its record.
 The run now also stops as soon as its measurement is complete. It pauses when cal_done rises, and
 then runs the 16 settling cycles, the 128 averaging cycles and two more. A calibration of any length
 up to the specification's 64 cycles is still recorded in full, where the first cut ran a fixed 30
-cycles of allowance. A run at the typical 22 cycles is 174 cycles instead of 181.
+cycles of allowance. A run with the typical 22 cycles of calibration simulates 17.3 us instead of
+18.1 us (173 clock periods instead of 181).
 
-Levers that were not taken: an earlier reset release saves about one cycle in a hundred and was not
-worth a change to the calibration's start-up; the delayed phases could rise together with p1 and p2
-(they only need to lag at the falling edge), which would merge two of the edge groups, but that
-changes the phases.
+Two more levers were not taken. An earlier reset release saves about one cycle in a hundred, which
+is not worth a change to the calibration's start-up. The delayed phases could rise together with p1
+and p2, because they only need to lag at the falling edge, and that would merge two of the edge
+groups, but it changes the phases.
 
 Codes at tt
 -----------
@@ -283,7 +286,7 @@ Whole runs and CI
 
 The whole runs at tt give the saving on a whole run. The first cut took about 43 CPU minutes for
 181 cycles (14.4 s a cycle). With the step limit and the new stop, the 109-cycle check run took
-11.8 s a cycle, so a whole run of 174 cycles takes about 34 minutes, 22% less. The same levers
+11.8 s a cycle, so a whole run of 173 cycles takes about 34 minutes, 22% less. The same levers
 gave 7% fewer iterations a cycle on the 20-cycle profile at ss. A small change in timing moves the
 cost of a run by up to 12% (on the 20-cycle profile at ss, the 80-MOS clkgen took 848 iterations a
 cycle with its delay at L = 1.55 um and 966 at L = 1.6 um), mostly through the comparators that
