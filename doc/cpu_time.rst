@@ -295,24 +295,27 @@ iterations. A single run therefore does not resolve savings of a few percent, an
 whole run lies between these two figures.
 
 These CPU times are about twice those of the CI record in the table below, which was taken on the
-same kind of machine with 8 runs at a time (a modulator run at ss took about 20 minutes there and
-about 40 here). The estimate scales that record by the savings measured here.
+same kind of machine with 8 runs at a time (a modulator run took about 20 minutes there and about 40
+here). The estimate scales that record by the savings measured here. For the modulator the range
+runs from the saving of the whole runs at tt to that of the 20-cycle profile at ss, with the new
+comparator's cost from the profile in the last section (3% more iterations, 12% more CPU a cycle).
+For the cal bench it adds the new comparator's 6% more devices to the record.
 
-.. list-table:: CPU minutes of one CI run, first cut and estimate
+.. list-table:: CPU minutes of one CI run, first cut and estimate with the new comparator
    :header-rows: 1
 
    * - Benches
      - Runs
      - First cut (CI record)
-     - Estimate with these levers
+     - Estimate
    * - modulator
      - 9
      - 180
-     - 140 to 160
-   * - cal
+     - 145 to 195
+   * - cal, before its rewrite
      - 30
      - 270
-     - 270 before its rewrite, plus the new comparator's share
+     - about 290
    * - trim, ota, settle and the planted fault
      - 36
      - about 70
@@ -320,17 +323,17 @@ about 40 here). The estimate scales that record by the savings measured here.
    * - whole CI run
      -
      - 521 (82 min on 8 cores)
-     - about 480 to 500 (at least 60 min on 8 cores)
+     - about 505 to 555 (at least 63 min on 8 cores)
 
-The modulator bench now fits the budget of 20 CPU minutes a run on the machine of the CI record
-(about 16 to 18 minutes), but not the aim of 10 to 12, and not on this machine under load. The whole
-CI run stays over its 45 minutes, because the cal bench alone is more than half of it: at 18 CPU
-minutes a run at ss here (budget 4) it needs a cut of about five times, which only its rewrite can
-give. Further cuts in the modulator need fewer devices that only switch. The 16 DAC units carry 20
-MOS each of gating logic (two inverters on the bit inputs, two NAND3 with p2d and two output
-inverters), 320 in all or 18% of the modulator's devices. NOR2 gates on p2db (which clkgen already
-makes) and the two latch outputs would save 128 of them and one gate stage at every p2d edge, on
-condition that the comparator's output latch never holds both outputs low.
+A modulator run at ss is estimated at 16 to 22 CPU minutes on the machine of the CI record, which is
+at the budget of 20 and not at the aim of 10 to 12, and about 35 to 43 minutes on this machine under
+load. The whole CI run stays over its 45 minutes, and the cal bench alone is more than half of it:
+at 18 CPU minutes a run at ss here (budget 4) it needs a cut of about five times, which only its
+rewrite can give. Further cuts in the modulator need fewer devices that only switch. The 16 DAC
+units carry 20 MOS each of gating logic (two inverters on the bit inputs, two NAND3 with p2d and two
+output inverters), 320 in all or 17% of the modulator's devices. NOR2 gates on p2db (which clkgen
+already makes) and the two latch outputs would save 128 of them and one gate stage at every p2d
+edge, on condition that the comparator's output latch never holds both outputs low.
 
 Comparator with preamplifiers
 -----------------------------
