@@ -311,7 +311,7 @@ For the cal bench it adds the new comparator's 6% more devices to the record.
    * - modulator
      - 9
      - 180
-     - 145 to 195
+     - 145 to 180
    * - cal, before its rewrite
      - 30
      - 270
@@ -323,10 +323,10 @@ For the cal bench it adds the new comparator's 6% more devices to the record.
    * - whole CI run
      -
      - 521 (82 min on 8 cores)
-     - about 505 to 555 (at least 63 min on 8 cores)
+     - about 505 to 540 (at least 63 min on 8 cores)
 
-A modulator run at ss is estimated at 16 to 22 CPU minutes on the machine of the CI record, which is
-at the budget of 20 and not at the aim of 10 to 12, and about 35 to 43 minutes on this machine under
+A modulator run at ss is estimated at 16 to 20 CPU minutes on the machine of the CI record, which is
+at the budget of 20 and not at the aim of 10 to 12, and about 32 to 39 minutes on this machine under
 load. The whole CI run stays over its 45 minutes, and the cal bench alone is more than half of it:
 at 18 CPU minutes a run at ss here (budget 4) it needs a cut of about five times, which only its
 rewrite can give. Further cuts in the modulator need fewer devices that only switch. The 16 DAC
