@@ -12,11 +12,12 @@ VDD ?= 1.8
 T ?= 27
 VIN ?= 0
 SEEDS ?= 10
+CYCLES ?= 20
 CORNERS := tt ss ff
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 EXT_POINTS := tt:27 ss:-40 ff:85
 
-.PHONY: all netlists tools layout ext sch cal test unit signoff crossed
+.PHONY: all netlists tools layout ext sch profile cal test unit signoff crossed
 
 all: netlists cosim layout
 
@@ -70,6 +71,10 @@ check-corner:
 
 sch: check-corner all
 	signoff sim signoff/gemsig.toml modulator --corner $(CORNER) --at vdd=$(VDD) --at temp=$(T) --at vin_fs=$(VIN) --out build/sch-run
+
+# cost of the first CYCLES clock cycles of the modulator run
+profile: check-corner all
+	signoff sim signoff/gemsig.toml modulator --corner $(CORNER) --at vin_fs=$(VIN) --at cycles=$(CYCLES) --out build/profile-run
 
 cal: all
 	@for corner in $(CORNERS); do \
