@@ -163,22 +163,26 @@ def cmp_unit():
     s.mos("p", "MR2", "rp", "lat", "vdd", "vdd", 0.84, 0.15)
     s.mos("p", "MR3", "ap", "lat", "vdd", "vdd", 0.42, 0.15, note="a latch that held one decision for many cycles kept it against 30 mV without these")
     s.mos("p", "MR4", "an", "lat", "vdd", "vdd", 0.42, 0.15)
+    s.mim("CAP", "ap", "vss", UNIT, UNIT, note="stretches the integration, the modulator's time steps skipped a 20 ps one")
+    s.mim("CAN", "an", "vss", UNIT, UNIT)
 
     s.group("output latch, holds q while lat is low")
-    inverter(s, "MO1", "xs", "rm", wn=0.84, note="constant loads on rp and rm, a latch load that follows q gave hysteresis")
+    inverter(s, "MO1", "xs", "rm", wn=0.84, note="two stages keep the latch state off rp and rm, which dip together before they split")
     inverter(s, "MO2", "ys", "rp", wn=0.84)
-    s.mos("p", "MN1", "nq", "ys", "vdd", "vdd", 0.84, 0.15)
-    s.mos("p", "MN2", "q", "qb", "nq", "vdd", 0.84, 0.15)
-    s.mos("n", "MN3", "q", "ys", "vss", "vss", 0.42, 0.15)
-    s.mos("n", "MN4", "q", "qb", "vss", "vss", 0.42, 0.15)
-    s.mos("p", "MN5", "nqb", "xs", "vdd", "vdd", 0.84, 0.15)
-    s.mos("p", "MN6", "qb", "q", "nqb", "vdd", 0.84, 0.15)
-    s.mos("n", "MN7", "qb", "xs", "vss", "vss", 0.42, 0.15)
-    s.mos("n", "MN8", "qb", "q", "vss", "vss", 0.42, 0.15)
+    inverter(s, "MO3", "xd", "xs")
+    inverter(s, "MO4", "yd", "ys")
+    s.mos("p", "MN1", "q", "xd", "vdd", "vdd", 0.42, 0.15)
+    s.mos("p", "MN2", "q", "qb", "vdd", "vdd", 0.42, 0.15)
+    s.mos("n", "MN3", "q", "xd", "nq", "vss", 0.84, 0.15)
+    s.mos("n", "MN4", "nq", "qb", "vss", "vss", 0.84, 0.15)
+    s.mos("p", "MN5", "qb", "yd", "vdd", "vdd", 0.42, 0.15)
+    s.mos("p", "MN6", "qb", "q", "vdd", "vdd", 0.42, 0.15)
+    s.mos("n", "MN7", "qb", "yd", "nqb", "vss", 0.84, 0.15)
+    s.mos("n", "MN8", "nqb", "q", "vss", "vss", 0.84, 0.15)
 
     s.group("threshold nodes, sampled from the taps in p2")
-    s.mos("nl", "MGP1", "gp", "p2", "refp", "vss", 2, 0.15, note="small, its channel charge follows the tap; 80k at ss -40 C")
-    s.mos("nl", "MGN1", "gn", "p2", "refn", "vss", 2, 0.15)
+    s.mos("nl", "MGP1", "gp", "p2", "refp", "vss", 4, 0.15, note="small, its channel charge follows the tap; 40k at ss -40 C")
+    s.mos("nl", "MGN1", "gn", "p2", "refn", "vss", 4, 0.15)
     s.mim("CGP", "gp", "vss", UNIT, UNIT, FIXED, note="fixed part of the node in bank units, so the step is a ratio at every corner")
     s.mim("CGN", "gn", "vss", UNIT, UNIT, FIXED)
 
@@ -198,7 +202,7 @@ def cmp_unit():
 
     for net, farads in (("gp", "3f"), ("gn", "3f"), ("xp", "2f"), ("xn", "2f"), ("cp", "1f"), ("cn", "1f"),
                         ("ss", "1f"), ("st", "1f"), ("rp", "1.5f"), ("rm", "1.5f"), ("ap", "0.5f"), ("an", "0.5f"),
-                        ("q", "1f"), ("qb", "1f"), ("xs", "0.5f"), ("ys", "0.5f"), ("inp", "0.5f"), ("inn", "0.5f")):
+                        ("q", "1f"), ("qb", "1f"), ("xs", "0.5f"), ("ys", "0.5f"), ("xd", "0.5f"), ("yd", "0.5f"), ("inp", "0.5f"), ("inn", "0.5f")):
         s.wire(net, farads)
     for bit in range(5):
         s.wire("bp%d" % bit, "0.5f")
@@ -236,7 +240,7 @@ def ladder():
     s.mos("p", "ME6", "bottom", "calb", "vcm", "vdd", 10, 0.15)
 
     s.group("trim levels and preamplifier levels, %d units across the references" % TRIM_UNITS)
-    levels = {1: "vtdown", 2: "vtmid", 3: "vtup", CASCODE_UNIT: "vcasc", OUTPUT_UNIT: "vcmo"}
+    levels = {1: "vtdown", 3: "vtmid", 5: "vtup", CASCODE_UNIT: "vcasc", OUTPUT_UNIT: "vcmo"}
     nodes = ["vrefn"] + [levels.get(k, "d%d" % k) for k in range(1, TRIM_UNITS)] + ["vrefp"]
     for index in range(TRIM_UNITS):
         s.res("RD%d" % (index + 1), nodes[index + 1], nodes[index], "vss", TRIM_WIDTH, TRIM_LENGTH,
@@ -285,7 +289,7 @@ CASCODE_UNIT, OUTPUT_UNIT = 18, 22
 
 
 UNIT = 2.0
-FIXED = 43
+FIXED = 124
 
 CELLS = {"cmp_unit": cmp_unit, "ladder": ladder}
 
