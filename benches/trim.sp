@@ -4,7 +4,7 @@ trim bench: trip point of one comparator at every trim code, at vcm and at the o
 .option reltol=1e-4 trtol=25
 
 .param tc=100n first=600n cycles=7
-.param step0=0.375m acquire=16m trim=1.965m back=-1.965m jump=-30.46m center0=0 outer0=0.1628
+.param step0=0.375m acquire=16m trim=1.965m back=-1.965m jump=-30.46m center0=0 outer0=0.1556
 
 * supply, references and bias through real source impedances
 Vsupply vdd 0 pwl(0 0 200n {vdd})

@@ -281,7 +281,7 @@ def ladder():
     return s
 
 
-MAIN_UNITS = 86
+MAIN_UNITS = 90
 TRIM_UNITS = 25
 TRIM_WIDTH, TRIM_LENGTH = 5.73, 0.5
 TRIM_NOTE, TRIM_CURRENT = "89 ohm", "0.45"

@@ -102,7 +102,7 @@ def synthetic_record(path, vdd=1.8, offset=-1e-3, step=2e-3, outer_gain=1.01, ju
     resolves; every other cycle takes 0.3 ns.
     """
     period, first, cycles = 100e-9, 600e-9, 7
-    threshold = 0.1628
+    threshold = 0.1556
     delays = delays or {}
 
     def normal_trip(code):
@@ -162,7 +162,7 @@ def test_trim_figures_from_a_known_record(tmp_path):
     assert figures["half_step_mv"] == pytest.approx(1.0, abs=0.02)
     assert figures["cal_code"] == 16
     assert figures["gain_ratio_pct"] == pytest.approx(1.0, abs=0.03)
-    assert figures["outer_error_mv"] == pytest.approx(1e3 * 0.01 * 0.1628, abs=0.03)
+    assert figures["outer_error_mv"] == pytest.approx(1e3 * 0.01 * 0.1556, abs=0.03)
     assert figures["decision_ns"] == pytest.approx(0.3, abs=0.01)
 
 
@@ -252,4 +252,4 @@ def test_outer_error_at_a_calibration_code_away_from_the_middle(tmp_path):
     synthetic_record(path, offset=7e-3, step=2e-3, outer_gain=1.01)
     figures = figures_of(path)
     assert figures["cal_code"] == 12
-    assert figures["outer_error_mv"] == pytest.approx(1e3 * 0.01 * 0.1628, abs=0.03)
+    assert figures["outer_error_mv"] == pytest.approx(1e3 * 0.01 * 0.1556, abs=0.03)

@@ -19,3 +19,21 @@ within about 1 mV at tt, while the error of the others grows with their threshol
 of it at tt and ff. A calibration at VCM cannot see such a gain difference between the signal pair
 and the threshold pair. At ss the centre comparator itself ends 4 to 8 mV off, so the calibration
 condition and the normal condition also differ there.
+
+Attempt 2
+---------
+
+Design: a static differential-difference preamplifier (nfet_01v8_lvt pairs of 3 um by 3 um, both
+pairs cascoded and alike, separate tail mirrors of 20 um by 4 um, gain about 5 to 6.5) ahead of the
+StrongARM, with the threshold pair on sampled threshold nodes and the trim on those nodes (see the
+trim_step attempt 2).
+
+Run: the trim bench, as for trim_step attempt 2, on one comparator without mismatch. The offset
+row itself needs the cal bench, which is being rewritten for the new quantizer ports and was not run
+on this design.
+
+Result, as a proxy: the trip error at the outermost threshold (156 mV) after a trim at vcm is
+-0.58 to +1.49 mV over the nine runs, against -11.7 to +8.2 mV for attempt 1. It holds the
+calibration residual (within half a step of 0.98 mV) and a systematic gain ratio between the
+signal and threshold pairs of 0.20 to 0.43%, mostly the sampling switch's channel charge on the
+threshold nodes. The gain ratio alone is over the 0.15% that the residual-offset budget allows.

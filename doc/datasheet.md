@@ -2,7 +2,7 @@
 
 GEMSIG is a discrete-time second-order sigma-delta modulator with a 16-level quantizer, for a 200 kHz band sampled at 10 MS/s (OSR 25). Two delaying integrators are followed by a passive switched-capacitor adder that presents y = u + 2 x1 + x2 to the quantizer, so the noise transfer function is (1 - z^-1)^2 and the signal transfer function is one. The integrators carry only shaped quantization error, which keeps their swing within about one quantizer step.
 
-The fifteen comparators compare the adder output with fifteen tap pairs of a resistor ladder. Their thermometer code drives the sixteen units of the first integrator's DAC directly, and gemsig_ctrl registers it as a 4-bit word. Because the adder scales the quantizer range by g = C_in/(4 C_in + C_p), one quantizer step is about 28 mV at the comparators, so each comparator carries a 5-bit capacitive trim that gemsig_ctrl sets at reset.
+The fifteen comparators compare the adder output with fifteen tap pairs of a resistor ladder. Their thermometer code drives the sixteen units of the first integrator's DAC directly, and gemsig_ctrl registers it as a 4-bit word. Because the adder scales the quantizer range by g = C_in/(4 C_in + C_p), one quantizer step is about 22 mV at the comparators (g is 0.176 at tt with the preamplifiers loading the adder), so each comparator carries a 5-bit capacitive trim that gemsig_ctrl sets at reset.
 
 ## Ports
 
