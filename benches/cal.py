@@ -18,11 +18,11 @@ VREFP = 1.4
 VREFN = 0.4
 COMPARATORS = 15
 
-# the adder's gain moves with its parasitic capacitance, so the bench steps u by GAIN_STEP
-# in the cycle before the search, holds the adder output that results, and scales the
-# probe's input by their ratio; every offset is read at the adder output itself
+# the adder's gain moves with its parasitic capacitance, and with the preamplifiers' bias
+# while that starts, so the bench steps u by GAIN_STEP in the cycle after the search, holds
+# the adder output that results, and scales the probe's input by their ratio; every
+# offset is read at the adder output itself
 GAIN_STEP = 0.4
-GAIN_CYCLE = 1
 HOLD_WINDOW = (35e-9, 45e-9)
 
 # bench sources of u, x1 and x2
@@ -30,9 +30,9 @@ INPUT_RESISTANCE = 50
 INTEGRATOR_RESISTANCE = 500
 
 # probe: 4-bit bisection at each comparator's own threshold after the trim, levels at
-# odd half steps, so its reach is 4.5 mV
+# odd half steps, so its reach is 22.5 mV
 PROBE_BITS = 4
-PROBE_STEP = 0.6e-3
+PROBE_STEP = 3e-3
 SETTLE_CYCLES = 2
 SYNC_CYCLES = 2
 SEARCH_CYCLES = 20
@@ -71,6 +71,7 @@ def schedule():
     stop = trimmed + sweep + TAIL_CYCLES
     return {
         "release": edge(release),
+        "gain": cal_fall + 1,
         "trimmed": (edge(trimmed), edge(trimmed + sweep)),
         "stop": edge(stop),
     }
@@ -109,7 +110,8 @@ def deck(header, netlist, root, vdd, plan):
         "rthreshold{k} threshold{k}_raw threshold{k} 10k\n"
         "cthreshold{k} threshold{k} 0 {c:g}".format(k=k, j=COMPARATORS - 1 - k, c=THRESHOLD_FILTER / 10e3)
         for k in range(COMPARATORS))
-    hold = [edge(GAIN_CYCLE) + t for t in HOLD_WINDOW]
+    gain = plan["gain"]
+    hold = [edge(gain) + t for t in HOLD_WINDOW]
     integrators = "\n".join("r%s cm %s %d" % (node, node, INTEGRATOR_RESISTANCE) for node in ["x1p", "x1n", "x2p", "x2n"])
 
     return f"""* gemsig quantizer calibration and comparator offsets through the adder
@@ -143,7 +145,7 @@ xclkgen clk cal {" ".join(phases)} lat calo calob vpwr 0 clkgen
 * probe levels around each threshold, offered at the modulator input
 {filters}
 bcentre centre 0 v = {chosen}
-vgainstep gainstep 0 pwl(0 0 {edge(GAIN_CYCLE):.6g} 0 {edge(GAIN_CYCLE) + 1e-9:.6g} {GAIN_STEP} {edge(GAIN_CYCLE + 1):.6g} {GAIN_STEP} {edge(GAIN_CYCLE + 1) + 1e-9:.6g} 0)
+vgainstep gainstep 0 pwl(0 0 {edge(gain):.6g} 0 {edge(gain) + 1e-9:.6g} {GAIN_STEP} {edge(gain + 1):.6g} {GAIN_STEP} {edge(gain + 1) + 1e-9:.6g} 0)
 bydiff ydiff 0 v = v(yp) - v(yn)
 vhold hold 0 pwl(0 0 {hold[0]:.6g} 0 {hold[0] + 1e-9:.6g} 1 {hold[1]:.6g} 1 {hold[1] + 1e-9:.6g} 0)
 shold ydiff held hold 0 sampler

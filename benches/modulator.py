@@ -19,8 +19,9 @@ VREFN = 0.4
 FULL_SCALE = 1.0
 LEVELS = 16
 
-# integ1 is drawn, so its extracted netlist comes with the cells
-LEVELS_SPICE = ["integ2", "quantizer", "gemsig"]
+# integ1 stays a schematic here (its extracted netlist costs 36% more CPU a cycle); the ota and
+# settle benches hold the extracted integ1
+LEVELS_SPICE = ["integ1", "integ2", "quantizer", "gemsig"]
 
 
 def environment(name):

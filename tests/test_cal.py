@@ -176,6 +176,8 @@ def record(tmp_path_factory, plan):
 
 
 def test_schedule(plan):
+    cal_fall = cal.SETTLE_CYCLES + cal.SYNC_CYCLES + cal.SEARCH_CYCLES
+    assert cal.edge(plan["gain"]) > cal.edge(cal_fall) and cal.edge(plan["gain"] + 1) < plan["trimmed"][0] + 1e-12
     assert plan["trimmed"][0] == pytest.approx(plan["release"] + (cal.SYNC_CYCLES + cal.SEARCH_CYCLES + 1 + cal.SETTLE_CYCLES) * cal.PERIOD)
     assert (plan["trimmed"][1] - plan["trimmed"][0]) / cal.PERIOD == pytest.approx(15 * cal.PROBE_BITS)
     assert plan["stop"] > plan["trimmed"][1]
