@@ -100,3 +100,72 @@ The ota and settle benches of the first integrator, on the schematic, run on 202
 
 Every figure meets its row (gain at least 50 dB, phase margins at least 60 and 45 degrees,
 settling within 40 ns), so no crossing of the first integrator is kept as a row.
+
+Comparator and ladder
+---------------------
+
+The trim bench of the rebuilt comparator (one cmp_unit with the shared ladder and the trim rails
+loaded by fourteen more banks), on the schematic, run on 2026-12-20 on commit 69f66a3 with
+`signoff sim benches/crossed.toml trim --corner CROSSING --at temp=T`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Temperature
+     - Reach (mV)
+     - Largest step (mV)
+     - Smallest step (mV)
+     - Outer trip error after a trim at VCM (mV)
+     - Decision time (ns)
+   * - ss_hv
+     - -40 C
+     - 30.57
+     - 1.983
+     - 1.952
+     - -0.70
+     - 0.33
+   * - ff_lv
+     - 85 C
+     - 30.17
+     - 1.952
+     - 1.936
+     - -0.44
+     - 0.29
+   * - ss_lowrc
+     - -40 C
+     - 30.06
+     - 1.963
+     - 1.915
+     - +1.44
+     - 0.45
+   * - ss_lowrc
+     - 85 C
+     - 30.13
+     - 1.951
+     - 1.936
+     - +1.58
+     - 0.41
+   * - ff_highrc
+     - -40 C
+     - 30.60
+     - 1.994
+     - 1.962
+     - -0.71
+     - 0.25
+   * - ff_highrc
+     - 85 C
+     - 30.61
+     - 2.152
+     - 1.970
+     - -0.65
+     - 0.29
+
+The reach holds at every crossing. The largest step misses the specification's 2 mV at ff_highrc
+85 C (2.152 mV), as it does at the locked ss corner, so that crossing is listed in signoff/pending
+with the trim_step row rather than kept as a row of its own. The search ends within half a step
+plus 0.03 mV everywhere.
+
+Not run at the crossings: the cal bench (the array through the adder, about 14 CPU minutes a seed)
+and the modulator bench (about 40 CPU minutes a run). clkgen has no bench of its own, and its phases
+were checked at the crossings only through the benches above.
