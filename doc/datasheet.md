@@ -35,9 +35,36 @@ clkgen derives every phase from CLK. Times are typical.
 
 The adder's bottom plates stay on u, x1 and x2 until p2 rises, so the comparators fire into the whole adder capacitance. Each DAC unit enables a reference only when its latch outputs differ, so a comparator that has not resolved connects neither reference.
 
+## Quantizer
+
+Each comparator is a static differential-difference preamplifier (gain about 5 at tt) ahead of a StrongARM latch and a NAND output latch. The signal pair sits on the adder output and the threshold pair on two threshold nodes, both pairs nfet_01v8_lvt of 3 um by 3 um, cascoded, each with its own tail. The threshold nodes sample the comparator's tap pair in p2 and hold about 1.5 pF of 2 um MIM units. 31 of those units form the binary trim bank and one more the half-step unit. In p2 every bank unit sits at the trim midpoint, and in p1 it moves by V_t = 80 mV up or down according to its bit, on two rails that the ladder switches for all fifteen comparators. Code c therefore moves the threshold by (c - 15.5) steps of 4 C_u V_t / C_node, 1.965 mV by design.
+
+The ladder cell holds the 90-unit res_high_po string with 150 fF of MIM on each tap, the 25-unit divider of the trim levels (0.39 mA from the references), the rail switches, and the preamplifiers' shared bias, mirrored from vbn. Under CAL the ends of the string go to VCM, so every threshold pair sits at VCM without a switch in the comparators.
+
+| Figure | Value | From |
+|---|---|---|
+| MOS devices | 79 a comparator, 22 in the ladder, 1,207 in the quantizer | schematic |
+| Preamplifier power | 15 x 2 x 9.7 uA plus 40 uA of shared bias, about 0.60 mW at tt | operating point |
+| Trim reach | 30.06 to 30.61 mV | trim bench, every corner, temperature and crossing |
+| Trim step | 1.951 to 2.075 mV (mean 1.944 to 1.963 mV) | trim bench |
+| Decision time at ss -40 C | 1.35 ns for inputs at least 0.1 mV from the trip point, 2.38 ns worst | trim bench |
+
+The residual offset after a trim was budgeted at 3.15 mV at the outermost threshold. The trim bench gives the terms below for one comparator alone. The cal bench, which drives the whole array through the adder, measures much more (next section), so the budget does not yet describe the array.
+
+| Term | Budget | Measured | From |
+|---|---|---|---|
+| Half a step | 1.0 mV | 0.88 to 1.03 mV | trim bench, residual after a search at 0 and at a quarter step |
+| Systematic signal-to-threshold gain ratio | 0.15% (0.3 mV) | 0.20% to 0.43% (0.31 to 0.67 mV at 156 mV) | trim bench |
+| Random gain ratio | sigma 0.3% (about 1.35 mV, worst of 20) | not measured | needs the cal bench's seeds |
+| Sampling, C_gd and kickback | 0.5 mV | not separated from the gain ratio | trim bench |
+
 ## Calibration
 
 While rst_n is low, CAL is high and every trim code is 10000. CAL shorts both adder outputs to VCM, switches every comparator's threshold pair to VCM, and holds both integrators in reset. Two cycles after reset is released, gemsig_ctrl runs a successive-approximation search on all fifteen trims at once. For each bit from the MSB down it sets the bit, waits one cycle, takes three decisions and keeps the bit where the majority is one. A half-step capacitor switched by CAL shifts every comparator by half a step during the search, so the search ends on the nearest code. CAL then falls and the loop starts, and cal_done and dout follow one edge later. Trim code c places a comparator's trip point (c - 15.5) steps from its untrimmed offset.
+
+## Offset measurement
+
+The cal bench drives the quantizer through the real adder cell, with u from a bench source through 50 ohm and x1 and x2 held at VCM through 500 ohm. A bench instrument (benches/cal_probe.sv) releases gemsig_ctrl's reset, lets the search run, steps u once to measure the adder's gain in that run, and then bisects the trip point of each comparator at its own threshold with four decisions, on levels of 3 mV at odd half steps around the threshold (a reach of 22.5 mV). The trip point is read at the adder output and the threshold from the tap pair, so the offset is at the quantizer input. The untrimmed offset is not probed. It is taken back from the trimmed offset and the code that the search chose, at the design step.
 
 ## Results
 
