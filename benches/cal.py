@@ -29,10 +29,10 @@ HOLD_WINDOW = (35e-9, 45e-9)
 INPUT_RESISTANCE = 50
 INTEGRATOR_RESISTANCE = 500
 
-# probe: 4-bit bisection at each comparator's own threshold after the trim, levels at
-# odd half steps, so its reach is 22.5 mV
-PROBE_BITS = 4
-PROBE_STEP = 3e-3
+# probe: 3-bit bisection at each comparator's own threshold after the trim, levels at
+# odd half steps of 6 mV, so its reach is 21 mV and a trip point is known within 3 mV
+PROBE_BITS = 3
+PROBE_STEP = 6e-3
 SETTLE_CYCLES = 2
 SYNC_CYCLES = 2
 SEARCH_CYCLES = 20
@@ -175,7 +175,7 @@ abridge_out [{" ".join(names("d_trim", 5 * COMPARATORS))} d_cal {" ".join("d_" +
 * a picosiemens from every node to ground leaves a floating threshold node 0.2 uV
 * lower after a cycle and halves the newton iterations of the switched nodes
 .option klu rshunt=1e12
-.tran 5n {plan["stop"]:.6g} uic
+.tran 5n {plan["stop"]:.6g} 0 10n uic
 .control
 set num_threads=1
 * any XSPICE device drops trtol to 1, which triples the time points of the

@@ -7,7 +7,7 @@
 // the threshold; the probe reads the decision on the next clock edge and
 // clears the bit under test when it is 1.
 module cal_probe #(
-  parameter int Bits = 4,
+  parameter int Bits = 3,
   parameter int SettleCycles = 2
 ) (
   input  logic            clk,
@@ -78,19 +78,19 @@ endmodule
 
 // d_cosim top of the cal bench: the design's own wrapper behind the probe,
 // which releases its reset and holds CAL low until then. The probe's active,
-// release_n, index0 to index3 and code0 to code3 form a fourth output port.
+// release_n, index0 to index3 and code0 to code2 form a fourth output port.
 module cal_bench_cosim (
   input  logic [0:16] inputs,
   output logic [0:31] outputs_0,
   output logic [0:31] outputs_1,
   output logic [0:16] outputs_2,
-  output logic [0:9]  outputs_3
+  output logic [0:8]  outputs_3
 );
 
   logic        active;
   logic        release_n;
   logic [3:0]  index;
-  logic [3:0]  code;
+  logic [2:0]  code;
   logic [14:0] cmp;
   logic [0:16] controller_inputs;
   logic [0:16] controller_outputs;
@@ -123,6 +123,6 @@ module cal_bench_cosim (
   assign outputs_2 = {controller_outputs[0:10], controller_outputs[11] & release_n, controller_outputs[12:16]};
 
   assign outputs_3 = {active, release_n, index[0], index[1], index[2], index[3],
-                      code[0], code[1], code[2], code[3]};
+                      code[0], code[1], code[2]};
 
 endmodule

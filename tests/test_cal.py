@@ -87,7 +87,7 @@ def test_adder_gain_garbled(thresholds):
 # instrument does.
 GAIN = 0.2213
 THRESHOLDS_MV = (np.arange(15) - 7) * 125.0 * GAIN
-TRIMMED_MV = np.array([0.4, -1.1, 0.9, -0.3, 1.3, -0.6, 0.2, 2.6, -0.9, 0.7, -1.8, 1.1, -0.2, 0.5, -1.4])
+TRIMMED_MV = np.array([2.0, -5.5, 4.5, -1.5, 6.5, -3.0, 1.0, 13.0, -4.5, 3.5, -9.0, 5.5, -1.0, 2.5, -7.0])
 # half a probe step, plus round-off
 RESOLUTION_MV = 500 * cal.PROBE_STEP + 0.01
 MIDDLE = 1 << (cal.PROBE_BITS - 1)
@@ -194,9 +194,9 @@ def test_measure_known_offsets(record, plan):
     assert details["code"] == CODES
     assert details["gain"] == pytest.approx(GAIN, rel=1e-6)
     assert details["cal_cycles"] == 22
-    assert figures["offset_mv"] == pytest.approx(2.6, abs=RESOLUTION_MV)
-    # comparator 10 ends at code 29, 13.5 steps up, so it started 26.5 mV low
-    assert figures["offset_untrimmed_mv"] == pytest.approx(abs(-1.8 - 1.965 * 13.5), abs=RESOLUTION_MV)
+    assert figures["offset_mv"] == pytest.approx(13.0, abs=RESOLUTION_MV)
+    # comparator 10 ends at code 29, 13.5 steps up, so it started 35.5 mV low
+    assert figures["offset_untrimmed_mv"] == pytest.approx(abs(-9.0 - 1.965 * 13.5), abs=RESOLUTION_MV)
     assert figures["offset_input_mv"] == pytest.approx(figures["offset_mv"] / details["gain"], rel=1e-9)
     assert figures["offset_untrimmed_input_mv"] == pytest.approx(figures["offset_untrimmed_mv"] / details["gain"], rel=1e-9)
 
@@ -204,15 +204,15 @@ def test_measure_known_offsets(record, plan):
 def test_measure_sign(tmp_path, plan):
     write_record(str(tmp_path), plan, trimmed_mv=-TRIMMED_MV)
     _, details = cal.measure(str(tmp_path), VDD, plan)
-    assert details["trimmed_mv"][7] == pytest.approx(-2.6, abs=RESOLUTION_MV)
-    assert details["trimmed_mv"][4] == pytest.approx(-1.3, abs=RESOLUTION_MV)
+    assert details["trimmed_mv"][7] == pytest.approx(-13.0, abs=RESOLUTION_MV)
+    assert details["trimmed_mv"][4] == pytest.approx(-6.5, abs=RESOLUTION_MV)
 
 
 def test_measure_worst_in_either_order(tmp_path, plan):
     write_record(str(tmp_path), plan, trimmed_mv=-TRIMMED_MV[::-1])
     figures, details = cal.measure(str(tmp_path), VDD, plan)
     assert details["trimmed_mv"] == pytest.approx(-TRIMMED_MV[::-1], abs=RESOLUTION_MV)
-    assert figures["offset_mv"] == pytest.approx(2.6, abs=RESOLUTION_MV)
+    assert figures["offset_mv"] == pytest.approx(13.0, abs=RESOLUTION_MV)
 
 
 @pytest.mark.parametrize("codes, trimmed, worst", [([31, 0], [0.0, 0.0], 1.965 * 15.5),
