@@ -396,3 +396,49 @@ With the clkgen that the bench keeps, the new comparator costs 3% more iteration
 a cycle, for 4.6% more devices, inside the 25% that the plan allows. With either 80-MOS clkgen the
 change was -10% to +8%, which is the spread that any change in timing gives. These profiles cover calibration cycles, where the comparators decide on
 balanced inputs. No whole run was made with the new comparator.
+
+Merged circuit and the rewritten cal bench
+------------------------------------------
+
+The figures above were taken before the rebuilt comparator, the drawn integ1 and the rewritten cal
+bench came together. The runs below were made on the merged circuit on this machine, with two or
+three simulations at a time.
+
+.. list-table:: Runs of the merged circuit
+   :header-rows: 1
+
+   * - Run
+     - Cycles
+     - Accepted points a cycle
+     - Rejected a cycle
+     - Iterations a point
+     - CPU a cycle
+   * - modulator at ss, 20-cycle profile, extracted integ1
+     - 20
+     - 161.9
+     - 59.6
+     - 4.66
+     - 19.6 s
+   * - modulator at ss, 20-cycle profile, schematic integ1
+     - 20
+     - 149.4
+     - 47.7
+     - 4.76
+     - 14.4 s
+   * - cal at tt, 4-bit probe, two seeds
+     - 89
+     - 139
+     - (not counted)
+     - (not counted)
+     - 9.4 to 9.8 s
+
+The extracted integ1 adds its wiring capacitance (about 310 fF on each top-plate node and 230 fF on
+each summing node) and costs 36% more CPU a cycle. The modulator bench therefore keeps integ1 as its
+schematic, and the ota and settle benches and signoff/integ1.toml hold the extracted one.
+
+The cal bench probes only after the trim (the untrimmed offsets are taken back through the codes),
+measures the adder's gain in the run, and bisects each comparator with three decisions, so a run is
+2 cycles of start-up, 22 of search, 3 of gain step and settling, 45 of probe and 2 more, 74 in all
+against 123 for the first cut. Without `rshunt` its switched nodes took about 12.7 Newton iterations
+a point (doc/failures/switched_node_iterations.md), and the first whole run was stopped at 40 CPU
+minutes.
