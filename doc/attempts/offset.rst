@@ -37,3 +37,13 @@ Result, as a proxy: the trip error at the outermost threshold (156 mV) after a t
 calibration residual (within half a step of 0.98 mV) and a systematic gain ratio between the
 signal and threshold pairs of 0.20 to 0.43%, mostly the sampling switch's channel charge on the
 threshold nodes. The gain ratio alone is over the 0.15% that the residual-offset budget allows.
+
+The array through the adder: the rewritten cal bench (the whole quantizer driven through the real
+adder cell, calibration by gemsig_ctrl, then each comparator bisected at its own threshold) was run
+at tt on two seeds with the same comparator, `signoff sim signoff/gemsig.toml cal --corner tt
+--samples 2 -j 2`, at commit 4c2abec's bench with a 4-bit probe of 3 mV. In both seeds the
+comparators tripped at about 0.88 of their thresholds, for example +19.3 mV at -133 mV and -18.1 mV
+at +154 mV, while the centre comparator ended within 1.1 mV. The array therefore misses the row by
+about the same margin as attempt 1, for a reason that the single comparator on the trim bench does
+not show. The records of these runs are the bench's offsets.txt files. The figures of the CI run
+are in the README's results table.
