@@ -50,17 +50,18 @@ temperature, input and mismatch sample that the row names.
 
 <!-- end of results -->
 
-That run ended SIGNOFF FAIL on its planted fault alone: tests/faults/ota_cascode_bias.patch then drew the cascode diode at W=2, which left ota1_gain at 50.0 dB at worst, so the row still passed. The patch now draws W=7 (a dropped decimal point), which gave 49.2 dB at tt 27 C and 48.5 dB at ff 85 C in `signoff sim` runs of the ota bench on a patched copy. The whole fault run has not been repeated since.
+The quantizer is the rebuilt one: a cascoded differential-difference preamplifier ahead of each StrongARM latch, trimmed on its sampled threshold nodes by banks of MIM units on two rails that the ladder switches (doc/datasheet.md). The first integrator is drawn by layout/integ1.tcl (doc/integ1_layout.md), passes Magic's DRC and netgen's LVS, and is judged on its extracted netlist by the ota and settle benches and by signoff/integ1.toml. The whole modulator converts from power-up on transistors with gemsig_ctrl in the loop through ngspice's d_cosim; in that run integ1 stays a schematic, because its extracted netlist costs 36% more CPU a cycle. The cal bench drives the quantizer through the real adder cell and bisects every comparator at its own threshold after calibration.
 
-The first cut is built to the schematic level: every analog block as transistors, the calibration logic, and a bench for every transistor row. The whole modulator converts from power-up on transistors, with gemsig_ctrl in the loop through ngspice's d_cosim. The first integrator is drawn (layout/integ1.tcl, described in doc/integ1_layout.md) and judged on its extracted netlist. Not built yet are the real-number model and `make model`, the OpenROAD flow of gemsig_ctrl, and two of the four planted faults. signoff/pending lists them, with every row that is not met and the reason.
+Not built yet are the real-number model and `make model`, the OpenROAD flow of gemsig_ctrl, and the planted faults of the DAC unit and of the logic. signoff/pending lists them, with every row that is not met and the reason.
 
 ## Use
 
 ```
 make sch CORNER=tt VDD=1.8 T=27 VIN=0.25   # whole modulator from reset at one corner, prints the averaged output code
+make test                                  # netlists, cosim build, layout, unit tests, logic tests and signoff run of every configuration
 make ext                                   # magic drc, netgen lvs and extraction of integ1, then its ota and settle benches
-make test                                  # netlists, cosim build, unit tests, logic tests and signoff run
 make profile CORNER=ss VIN=0.25            # CPU time, time points and iterations of the first 20 cycles of the modulator run
+make crossed                               # the short benches at the crossed corners of benches/crossed.toml, outside CI
 ```
 
 `make cal SEEDS=10` runs the quantizer's calibration over fixed mismatch seeds at every corner and prints comparator offsets before and after trim. CORNER is one of tt, ss and ff.
