@@ -85,10 +85,16 @@ unit:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# every configuration runs whole, and the first failure is kept for the exit code
+# every configuration runs whole; integ1's short run goes beside the long one, because the long
+# one leaves cores idle at its end, and its report follows; the first failure sets the exit code
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+	@rm -f build/integ1.signoff.log build/integ1.signoff.status; \
+	( signoff run signoff/integ1.toml -j 2 >build/integ1.signoff.log 2>&1; echo $$? >build/integ1.signoff.status ) & \
+	echo "signoff run signoff/gemsig.toml"; signoff run signoff/gemsig.toml -j $(JOBS); status=$$?; wait; \
+	echo "signoff run signoff/integ1.toml"; cat build/integ1.signoff.log; \
+	test "$$(cat build/integ1.signoff.status 2>/dev/null)" = 0 || status=1; \
+	test "$(sort $(CONFIGS))" = "signoff/gemsig.toml signoff/integ1.toml" || { echo "signoff/ holds a configuration that make signoff does not run" >&2; status=1; }; \
+	exit $$status
 
 # crossed corners of the short benches, outside CI
 CROSSED := ss_hv:-40 ff_lv:85 ss_lowrc:-40 ss_lowrc:85 ff_highrc:-40 ff_highrc:85
