@@ -6,6 +6,9 @@ NETLISTS := $(LEAVES:%=build/sch/%.spice)
 DRAWN_LEAVES := dac_unit tgate ota_fc cmfb_sc
 NETLISTS += $(DRAWN_LEAVES:%=build/sch/%_drawn.spice)
 JOBS ?= $(shell nproc)
+# signoff starts the nine modulator runs, the longest, after everything else of gemsig.toml, so one
+# job more than the cores lets all nine run together instead of leaving the ninth to run alone
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
 CORNER ?= tt
 VDD ?= 1.8
@@ -90,7 +93,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
 	@rm -f build/integ1.signoff.log build/integ1.signoff.status; \
 	( signoff run signoff/integ1.toml -j 2 >build/integ1.signoff.log 2>&1; echo $$? >build/integ1.signoff.status ) & \
-	echo "signoff run signoff/gemsig.toml"; signoff run signoff/gemsig.toml -j $(JOBS); status=$$?; wait; \
+	echo "signoff run signoff/gemsig.toml"; signoff run signoff/gemsig.toml -j $(SIGNOFF_JOBS); status=$$?; wait; \
 	echo "signoff run signoff/integ1.toml"; cat build/integ1.signoff.log; \
 	test "$$(cat build/integ1.signoff.status 2>/dev/null)" = 0 || status=1; \
 	test "$(sort $(CONFIGS))" = "signoff/gemsig.toml signoff/integ1.toml" || { echo "signoff/ holds a configuration that make signoff does not run" >&2; status=1; }; \
