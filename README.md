@@ -50,6 +50,19 @@ temperature, input and mismatch sample that the row names.
 
 <!-- end of results -->
 
+The table above is the first cut's. No whole run of the present revision had finished when this was written, so its CI run is the first. The figures below come from the runs named beside them, all on the schematic unless marked.
+
+| Row | Figure | Limit | Run |
+|---|---|---|---|
+| offset | tt 6.6 to 12.5 mV (6 of 10 seeds measured), ss 18.9 mV (1 of 10), ff 4.7 to 18.0 mV (10 of 10); the other seeds had a trip point beyond the probe's 21 mV | at most 4 mV | fresh-clone `make test` of commit 1f8aa8c, cal bench, stopped before its end |
+| offset_untrimmed | up to 35.6 mV | printed | the same run |
+| trim_range | 30.13 to 30.40 mV | at least 30 mV | the same run, trim bench at 9 points |
+| trim_step | 1.951 to 1.971 mV at tt and ff, 2.037 to 2.075 mV at ss | at most 2 mV | the same run |
+| tracking, cal_cycles, power | 0.098 %FS, 22 cycles, 1.49 mW at tt, +0.25 FS | 1 %FS, 64, 4 mW | `signoff sim signoff/gemsig.toml modulator --corner tt --at vin_fs=0.25` on commit 1f8aa8c |
+| settling (integ1 alone, extracted) | 21.0 to 29.0 ns, SIGNOFF PASS with DRC, LVS and the layout fault | at most 40 ns | `signoff run signoff/integ1.toml -j 2` on commit 0edb63f |
+| ota1_gain, ota1_pm (extracted) | 58.08 dB, 83.4 deg worst of 9 points | 50 dB, 60 deg | `signoff sim` of the ota bench on commit 6269cff, doc/integ1_layout.md |
+
+
 The quantizer is the rebuilt one: a cascoded differential-difference preamplifier ahead of each StrongARM latch, trimmed on its sampled threshold nodes by banks of MIM units on two rails that the ladder switches (doc/datasheet.md). The first integrator is drawn by layout/integ1.tcl (doc/integ1_layout.md), passes Magic's DRC and netgen's LVS, and is judged on its extracted netlist by the ota and settle benches and by signoff/integ1.toml. The whole modulator converts from power-up on transistors with gemsig_ctrl in the loop through ngspice's d_cosim; in that run integ1 stays a schematic, because its extracted netlist costs 36% more CPU a cycle. The cal bench drives the quantizer through the real adder cell and bisects every comparator at its own threshold after calibration.
 
 Not built yet are the real-number model and `make model`, the OpenROAD flow of gemsig_ctrl, and the planted faults of the DAC unit and of the logic. signoff/pending lists them, with every row that is not met and the reason.
