@@ -60,7 +60,7 @@ The table above is the first cut's. No whole run of the present revision had fin
 | trim_step | 1.951 to 1.971 mV at tt and ff, 2.037 to 2.075 mV at ss | at most 2 mV | the same run |
 | tracking, cal_cycles, power | 0.098 %FS, 22 cycles, 1.49 mW at tt, +0.25 FS | 1 %FS, 64, 4 mW | `signoff sim signoff/gemsig.toml modulator --corner tt --at vin_fs=0.25` on commit 1f8aa8c |
 | settling (integ1 alone, extracted) | 21.0 to 29.0 ns, SIGNOFF PASS with DRC, LVS and the layout fault | at most 40 ns | `signoff run signoff/integ1.toml -j 2` on commit 0edb63f |
-| ota1_gain, ota1_pm (extracted) | 58.08 dB, 83.4 deg worst of 9 points | 50 dB, 60 deg | `signoff sim` of the ota bench on commit 6269cff, doc/integ1_layout.md |
+| ota1_gain, ota1_pm (extracted) | 58.08 dB, 83.4 deg worst of 9 points | 50 dB, 60 deg | `signoff run --only spec` of the ota and settle benches on commit 6269cff, doc/integ1_layout.md |
 
 
 The quantizer is the rebuilt one: a cascoded differential-difference preamplifier ahead of each StrongARM latch, trimmed on its sampled threshold nodes by banks of MIM units on two rails that the ladder switches (doc/datasheet.md). The first integrator is drawn by layout/integ1.tcl (doc/integ1_layout.md), passes Magic's DRC and netgen's LVS, and is judged on its extracted netlist by the ota and settle benches and by signoff/integ1.toml. The whole modulator converts from power-up on transistors with gemsig_ctrl in the loop through ngspice's d_cosim; in that run integ1 stays a schematic, because its extracted netlist costs 36% more CPU a cycle. The cal bench drives the quantizer through the real adder cell and bisects every comparator at its own threshold after calibration.
