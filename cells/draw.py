@@ -188,13 +188,13 @@ def cmp_unit():
 
     s.group("trim banks, code c moves gp by (2c - 31) Cu Vt / C and gn the other way")
     for bit in range(5):
-        inverter(s, "MI%da" % bit, "t%db" % bit, "t%d" % bit, note="bit buffer" if bit == 0 else None)
-        inverter(s, "MI%db" % bit, "t%dd" % bit, "t%db" % bit)
-        s.mos("nl", "MU%dp" % bit, "bp%d" % bit, "t%dd" % bit, "trimup", "vss", 0.42, 0.15,
-              note="static selectors, the rails move" if bit == 0 else None)
-        s.mos("nl", "MD%dp" % bit, "bp%d" % bit, "t%db" % bit, "trimdown", "vss", 0.42, 0.15)
-        s.mos("nl", "MU%dn" % bit, "bn%d" % bit, "t%db" % bit, "trimup", "vss", 0.42, 0.15)
-        s.mos("nl", "MD%dn" % bit, "bn%d" % bit, "t%dd" % bit, "trimdown", "vss", 0.42, 0.15)
+        inverter(s, "MI%d" % bit, "t%db" % bit, "t%d" % bit, note="bit complement" if bit == 0 else None)
+        width = 0.42 * 2 ** bit
+        s.mos("nl", "MU%dp" % bit, "bp%d" % bit, "t%d" % bit, "trimup", "vss", width, 0.15,
+              note="width follows the weight, so every unit returns to mid alike while gp samples" if bit == 0 else None)
+        s.mos("nl", "MD%dp" % bit, "bp%d" % bit, "t%db" % bit, "trimdown", "vss", width, 0.15)
+        s.mos("nl", "MU%dn" % bit, "bn%d" % bit, "t%db" % bit, "trimup", "vss", width, 0.15)
+        s.mos("nl", "MD%dn" % bit, "bn%d" % bit, "t%d" % bit, "trimdown", "vss", width, 0.15)
         s.mim("CB%dp" % bit, "gp", "bp%d" % bit, UNIT, UNIT, 2 ** bit, note="2^%d units" % bit if bit == 0 else None)
         s.mim("CB%dn" % bit, "gn", "bn%d" % bit, UNIT, UNIT, 2 ** bit)
     s.mim("CHP", "gp", "halfdown", UNIT, UNIT, note="half step down while cal is high")
