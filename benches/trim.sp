@@ -1,10 +1,15 @@
 trim bench: trip point of one comparator at every trim code, at vcm and at the outermost threshold
 
 .option num_threads=1
-.option reltol=1e-4 trtol=25
+* trtol 25 let the latch resolve a difference of 0.5 mV at its input wrongly in whole runs of
+* cycles, which showed as a step of 2.15 mV at ff 85 C with high R and C
+.option reltol=1e-4 trtol=7
 
+* a code window reaches 0.375 mV either side of its start and ends on 3 uV moves, so a trip point
+* is known within 6 uV; the window after an acquisition starts twice as wide, because the threshold
+* nodes are still settling while the acquisition decides at ss
 .param tc=100n first=600n cycles=7
-.param step0=0.375m acquire=16m trim=1.965m back=-1.965m jump=-30.46m center0=0 outer0=0.1556
+.param step0=0.1875m settle=0.375m acquire=16m trim=1.965m back=-1.965m jump=-30.46m center0=0 outer0=0.1556
 
 * supply, references and bias through real source impedances
 Vsupply vdd 0 pwl(0 0 200n {vdd})
@@ -83,7 +88,8 @@ Bindex index 0 V = floor(v(cycle)/7)
 Bphase phase 0 V = v(cycle) - 7*v(index)
 Badvance advance 0 V = abs(v(index) - 1) < 0.5 ? {trim} : abs(v(index) - 4) < 0.5 ? {back}
 + : abs(v(index) - 5) < 0.5 ? {jump} : v(index) > 6.5 ? {trim} : 0
-Bmove move 0 V = (v(index) < 0.5 || abs(v(index) - 3) < 0.5 || abs(v(index) - 6) < 0.5 ? {acquire} : {step0})
+Bmove move 0 V = (v(index) < 0.5 || abs(v(index) - 3) < 0.5 || abs(v(index) - 6) < 0.5 ? {acquire}
++ : abs(v(index) - 1) < 0.5 || abs(v(index) - 4) < 0.5 || abs(v(index) - 7) < 0.5 ? {settle} : {step0})
 + * pow(0.5, v(phase)) * (v(qb) - v(q)) / {vdd} + (v(phase) > 5.5 ? v(advance) : 0)
 Bcenter 0 center I = {1p/21n} * v(window) * v(move) * (v(cal_src) > {vdd/2} ? 1 : 0)
 Bouter 0 outer I = {1p/21n} * v(window) * v(move) * (v(cal_src) > {vdd/2} ? 0 : 1)
@@ -97,9 +103,9 @@ Binput input 0 V = v(cal_src) > {vdd/2} ? v(center) : v(outer)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(lat) v(inp) v(inn) v(q) v(cal_src) v(half_src) v(t0) v(t1) v(t2) v(t3) v(t4) v(tap14) v(tap0) v(xdut.rp) v(xdut.rm)
+save v(lat) v(inp) v(inn) v(q) v(cal_src) v(half_src) v(t0) v(t1) v(t2) v(t3) v(t4) v(tap14) v(tap0) v(xdut.rp) v(xdut.rm) v(xdut.gp) v(xdut.gn)
 tran 10n 27.9u uic
-wrdata trim.txt v(lat) v(inp) v(inn) v(q) v(cal_src) v(half_src) v(t0) v(t1) v(t2) v(t3) v(t4) v(tap14) v(tap0) v(xdut.rp) v(xdut.rm)
+wrdata trim.txt v(lat) v(inp) v(inn) v(q) v(cal_src) v(half_src) v(t0) v(t1) v(t2) v(t3) v(t4) v(tap14) v(tap0) v(xdut.rp) v(xdut.rm) v(xdut.gp) v(xdut.gn)
 .endc
 
 .end

@@ -12,6 +12,7 @@ FIRST_EDGE = 600e-9
 OUTER_CODES = (15, 16)
 RESOLUTION = 0.3e-3
 OVERDRIVE = 0.1e-3
+WINDOW = 7
 
 
 class TripError(ValueError):
@@ -117,7 +118,8 @@ OFFSETS = (("m50", -0.5), ("m25", -0.25), ("0", 0.0), ("p25", 0.25), ("p50", 0.5
 
 
 def cycles(table, vdd, period=100e-9, start=0.0):
-    """Input, decision, mode, code, threshold and decision time of every comparator cycle after start.
+    """Input, decision, mode, code, threshold, decision time and threshold-node difference of every
+    comparator cycle after start.
 
     The mode is OUTER on the outer taps, NORMAL at vcm without the half step and SEARCH at vcm with it.
     """
@@ -142,7 +144,8 @@ def cycles(table, vdd, period=100e-9, start=0.0):
         code += logic(sample(time, column(table, "v(t%d)" % bit), edges), vdd, "t%d" % bit).astype(int) << bit
     outer = sample(time, column(table, "v(tap14)") - column(table, "v(tap0)"), before)
     delay = decision_times(time, column(table, "v(xdut.rp)") - column(table, "v(xdut.rm)"), edges, vdd, 0.4 * period)
-    return value, decision, mode, code, outer, delay
+    node = sample(time, column(table, "v(xdut.gp)") - column(table, "v(xdut.gn)"), before)
+    return value, decision, mode, code, outer, delay, node
 
 
 def decision_times(time, difference, edges, vdd, limit):
@@ -192,13 +195,22 @@ def window_trip(runs, value, decision, mode, trim):
     start, stop = runs[(mode, trim)]
     if stop - start < 3:
         raise TripError("code %d has only %d cycles %s" % (trim, stop - start, where[mode]))
+
+    # only the last window counts: after a change of code, cal or half step the threshold nodes
+    # take a few cycles to settle at ss, and an acquisition decided on the old level
+    start = max(start, stop - WINDOW)
     return trip_point(value[start:stop], decision[start:stop], resolution=RESOLUTION)
 
 
 def trim_figures(table, vdd, period=100e-9, start=FIRST_EDGE):
-    value, decision, mode, code, outer, delay = cycles(table, vdd, period, start)
+    value, decision, mode, code, outer, delay, node = cycles(table, vdd, period, start)
     runs = windows(mode, code)
     center = np.array([window_trip(runs, value, decision, SEARCH, trim) for trim in range(CODES)])
+
+    # the threshold nodes alone, so a step of the bank can be told from one of the comparator
+    node_level = np.array([np.mean(node[max(start, stop - WINDOW):stop])
+                           for start, stop in (runs[(SEARCH, trim)] for trim in range(CODES))])
+    node_steps = np.diff(node_level)
     normal = {trim: window_trip(runs, value, decision, NORMAL, trim) for trim in OUTER_CODES}
     outer_trip = {trim: window_trip(runs, value, decision, OUTER, trim) for trim in OUTER_CODES}
     start_outer, stop_outer = runs[(OUTER, OUTER_CODES[0])]
@@ -224,7 +236,8 @@ def trim_figures(table, vdd, period=100e-9, start=FIRST_EDGE):
     ratio = np.mean([(outer_trip[trim] - normal[trim]) / threshold - 1 for trim in OUTER_CODES])
 
     # a latch given less than OVERDRIVE is near metastable and takes as long as the input is small
-    level = {key: trip_point(value[start:stop], decision[start:stop]) for key, (start, stop) in runs.items()}
+    level = {key: trip_point(value[max(start, stop - WINDOW):stop], decision[max(start, stop - WINDOW):stop])
+             for key, (start, stop) in runs.items()}
     overdrive = np.abs(value - np.array([level[(int(m), int(c))] for m, c in zip(mode, code)]))
     if not np.any(overdrive >= OVERDRIVE):
         raise TripError("no cycle had %.2f mV of overdrive" % (1e3 * OVERDRIVE))
@@ -234,6 +247,8 @@ def trim_figures(table, vdd, period=100e-9, start=FIRST_EDGE):
         "range_mv": 1e3 * min(center[-1] - middle, middle - center[0]),
         "step_mv": 1e3 * float(np.max(np.abs(steps))),
         "step_min_mv": 1e3 * float(np.min(steps)),
+        "node_step_mv": 1e3 * float(np.max(np.abs(node_steps))),
+        "node_step_min_mv": 1e3 * float(np.min(node_steps)),
         "half_step_mv": -1e3 * shift,
         "residual_mv": worst,
         "outer_error_mv": 1e3 * error,

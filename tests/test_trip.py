@@ -95,23 +95,30 @@ SCHEDULE = ([(trip.OUTER, 15, 16e-3, 0.0), (trip.OUTER, 15, 0.75e-3, 0.0), (trip
             + [(trip.SEARCH, code, 0.75e-3, 1.0) for code in range(1, 32)])
 
 
-def synthetic_record(path, vdd=1.8, offset=-1e-3, step=2e-3, outer_gain=1.01, jump=(32, 0.0), delays=None):
+def synthetic_record(path, vdd=1.8, offset=-1e-3, step=2e-3, outer_gain=1.01, jump=(32, 0.0), delays=None,
+                     unsettled=None, latch=(32, 0.0)):
     """A trim record as the bench writes it, from an ideal comparator with a known trim.
 
     delays maps a cycle number to its latch decision time, or to None for a latch that never
-    resolves; every other cycle takes 0.3 ns.
+    resolves; every other cycle takes 0.3 ns. unsettled maps a cycle number to a shift of the
+    trip point in that cycle alone. jump moves the threshold nodes from a code upwards, latch
+    moves only the comparator's trip point.
     """
     period, first, cycles = 100e-9, 600e-9, 7
     threshold = 0.1556
     delays = delays or {}
+    unsettled = unsettled or {}
 
     def normal_trip(code):
         return offset + (code - 15.5) * step + (jump[1] if code >= jump[0] else 0.0)
 
-    def level(mode, code):
+    def node(mode, code):
         if mode == trip.OUTER:
-            return outer_gain * threshold + normal_trip(code)
-        return normal_trip(code) - (0.5 * step if mode == trip.SEARCH else 0.0)
+            return outer_gain * threshold + normal_trip(code) - offset
+        return normal_trip(code) - offset - (0.5 * step if mode == trip.SEARCH else 0.0)
+
+    def level(mode, code):
+        return offset + node(mode, code) + (latch[1] if code >= latch[0] else 0.0)
 
     rows = []
     value = {True: 0.0, False: threshold}
@@ -120,7 +127,7 @@ def synthetic_record(path, vdd=1.8, offset=-1e-3, step=2e-3, outer_gain=1.01, ju
         calibrating = mode != trip.OUTER
         value[calibrating] += advance * step
         for _ in range(cycles):
-            decision = value[calibrating] > level(mode, code)
+            decision = value[calibrating] > level(mode, code) + unsettled.get(cycle, 0.0)
             edge = first + cycle * period + 51.8e-9
             delay = delays.get(cycle, 0.3e-9)
             stuck = delay is None
@@ -135,13 +142,15 @@ def synthetic_record(path, vdd=1.8, offset=-1e-3, step=2e-3, outer_gain=1.01, ju
                 high = vdd if decision else vdd - split
                 low = vdd - split if decision else vdd
                 rows.append([edge + shift, lat, 0.9 + value[calibrating] / 2, 0.9 - value[calibrating] / 2, q,
-                             vdd * calibrating, vdd * (mode == trip.SEARCH)] + bits + taps + [high, low])
+                             vdd * calibrating, vdd * (mode == trip.SEARCH)] + bits + taps + [high, low]
+                            + [0.9 + node(mode, code) / 2, 0.9 - node(mode, code) / 2])
             q_now = vdd * decision
             value[calibrating] += -size if decision else size
             size /= 2
             cycle += 1
     names = ["time", "v(lat)", "v(inp)", "v(inn)", "v(q)", "v(cal_src)", "v(half_src)"]
     names += ["v(t%d)" % bit for bit in range(5)] + ["v(tap14)", "v(tap0)", "v(xdut.rp)", "v(xdut.rm)"]
+    names += ["v(xdut.gp)", "v(xdut.gn)"]
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in rows:
@@ -191,6 +200,28 @@ def test_largest_step_is_found_in_either_order(tmp_path):
         figures = figures_of(path)
         assert figures["step_mv"] == pytest.approx(2.4, abs=0.03)
         assert figures["step_min_mv"] == pytest.approx(2.0, abs=0.03)
+        assert figures["node_step_mv"] == pytest.approx(2.4, abs=1e-6)
+        assert figures["node_step_min_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_comparator_step_is_told_from_the_bank(tmp_path):
+    for code, shift in ((3, 0.17e-3), (29, -0.17e-3)):
+        path = tmp_path / ("trim%d.txt" % code)
+        synthetic_record(path, offset=-0.3e-3, latch=(code, shift))
+        figures = figures_of(path)
+        assert max(figures["step_mv"], 4.0 - figures["step_min_mv"]) == pytest.approx(2.17, abs=0.03)
+        assert figures["node_step_mv"] == pytest.approx(2.0, abs=1e-6)
+        assert figures["node_step_min_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_unsettled_acquisition_is_left_out(tmp_path):
+    path = tmp_path / "trim.txt"
+    # the last cycle of code 0's acquisition decides against a threshold 0.6 mV off, as a
+    # threshold node does while it settles after the jump
+    synthetic_record(path, offset=-0.3e-3, unsettled={48: -0.6e-3})
+    figures = figures_of(path)
+    assert figures["step_mv"] == pytest.approx(2.0, abs=0.03)
+    assert figures["range_mv"] == pytest.approx(31.0, abs=0.03)
 
 
 def test_slowest_decision_in_either_order(tmp_path):
