@@ -21,5 +21,5 @@ rather than with its weight.
 
 The four switches of bit k are 0.42 um times 2^k wide, so every unit returns to mid with the same
 time constant and the charge lost is in proportion to the code. What remains is a gain error of
-about 0.85% at ss -40 C (the sampled level moves 0.016 mV a code), set by the return of the shared
+about 0.8% at ss -40 C (the sampled level moves 0.016 mV a code), set by the return of the shared
 trim rails, which makes every step smaller alike and leaves no step outside the others.

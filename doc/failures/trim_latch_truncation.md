@@ -12,11 +12,11 @@ with its gain of 5.8, and the latch decided against it up to 0.5 mV.
 
 The deck ran at trtol 25, which the first trim bench had taken to save time. The local truncation
 error allowed at the latch's regeneration was then large enough to decide a difference of 0.5 mV
-at its input, and the time steps that ngspice carried from cycle to cycle kept that error on one
-side for many cycles. The same deck at reltol 1e-5 or at trtol 7 kept the trip point within 0.01 mV
+at its input, and the error stayed on one side for many cycles, presumably because the time
+steps carry over from one cycle to the next. The same deck at reltol 1e-5 or at trtol 7 kept the trip point within 0.01 mV
 of the threshold nodes at every code.
 
 ## Fix
 
 The deck runs at trtol 7, the value that the cal and modulator benches already use. A run takes
-about 27% more time points, which costs about 40 s at each corner.
+about 27% more time points, about 30 CPU seconds more at each corner.
