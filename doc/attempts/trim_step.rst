@@ -183,8 +183,12 @@ each run with two other runs beside it.
 Result: trim_step and trim_range are met at all nine points and at the crossing, with a largest
 step of 1.981 mV and a smallest reach of 30.13 mV (ff -40 C). The nodes step evenly within
 0.003 mV at each point. The trip points still scatter by up to about 0.02 mV around the node step
-at ss, in a pattern that repeats every three codes. That scatter did not change at reltol 1e-5, so
-it is not numerical, and its cause in the comparator is not found. The margins are small on both
+at ss, in a pattern that repeats every three codes, and the same at reltol 1e-5. In the first cycle
+after each code change the nodes at ss sit 0.017 mV away from their settled level (the 0.8% loss
+above, settling within about one cycle), and the first decision of a window is made at the expected
+trip point, so it can fall on the wrong side and widen the bracket. Leaving that cycle out of the
+trip finder left some codes without a bracket, because the bisection starts from it; a settling
+cycle ahead of each window would remove the scatter, at 14% more run time, and was not tried. The margins are small on both
 sides (0.02 mV under the step limit at the crossing, 0.03 mV at ss, and 0.13 mV over the reach at
 ff -40 C), because the node step still follows the corners by 1.6% (1.945 mV at ff -40 C against
 1.976 mV at the crossing). trtol 7 costs about 30 s a run, so the deck takes 113 to 130 CPU seconds,
