@@ -195,11 +195,17 @@ def window_trip(runs, value, decision, mode, trim):
     start, stop = runs[(mode, trim)]
     if stop - start < 3:
         raise TripError("code %d has only %d cycles %s" % (trim, stop - start, where[mode]))
+    last = last_window(start, stop)
+    return trip_point(value[last], decision[last], resolution=RESOLUTION)
 
-    # only the last window counts: after a change of code, cal or half step the threshold nodes
-    # take a few cycles to settle at ss, and an acquisition decided on the old level
-    start = max(start, stop - WINDOW)
-    return trip_point(value[start:stop], decision[start:stop], resolution=RESOLUTION)
+
+def last_window(start, stop):
+    """The cycles of a run that count, its last window.
+
+    After a change of code, cal or half step the threshold nodes take a cycle or two to settle at
+    ss, and an acquisition decided on the old level would widen the bracket.
+    """
+    return slice(max(start, stop - WINDOW), stop)
 
 
 def trim_figures(table, vdd, period=100e-9, start=FIRST_EDGE):
@@ -208,8 +214,7 @@ def trim_figures(table, vdd, period=100e-9, start=FIRST_EDGE):
     center = np.array([window_trip(runs, value, decision, SEARCH, trim) for trim in range(CODES)])
 
     # the threshold nodes alone, so a step of the bank can be told from one of the comparator
-    node_level = np.array([np.mean(node[max(start, stop - WINDOW):stop])
-                           for start, stop in (runs[(SEARCH, trim)] for trim in range(CODES))])
+    node_level = np.array([np.mean(node[last_window(*runs[(SEARCH, trim)])]) for trim in range(CODES)])
     node_steps = np.diff(node_level)
     normal = {trim: window_trip(runs, value, decision, NORMAL, trim) for trim in OUTER_CODES}
     outer_trip = {trim: window_trip(runs, value, decision, OUTER, trim) for trim in OUTER_CODES}
@@ -236,8 +241,7 @@ def trim_figures(table, vdd, period=100e-9, start=FIRST_EDGE):
     ratio = np.mean([(outer_trip[trim] - normal[trim]) / threshold - 1 for trim in OUTER_CODES])
 
     # a latch given less than OVERDRIVE is near metastable and takes as long as the input is small
-    level = {key: trip_point(value[max(start, stop - WINDOW):stop], decision[max(start, stop - WINDOW):stop])
-             for key, (start, stop) in runs.items()}
+    level = {key: trip_point(value[last_window(*run)], decision[last_window(*run)]) for key, run in runs.items()}
     overdrive = np.abs(value - np.array([level[(int(m), int(c))] for m, c in zip(mode, code)]))
     if not np.any(overdrive >= OVERDRIVE):
         raise TripError("no cycle had %.2f mV of overdrive" % (1e3 * OVERDRIVE))
