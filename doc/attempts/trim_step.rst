@@ -196,3 +196,11 @@ sides (0.02 mV under the step limit at the crossing, 0.03 mV at ss, and 0.13 mV 
 ff -40 C), because the node step still follows the corners by 1.6% (1.945 mV at ff -40 C against
 1.976 mV at the crossing). trtol 7 costs about 30 s a run, so the deck takes 113 to 130 CPU seconds,
 over the 2 minutes of a short deck at six of the nine points.
+
+The cal bench was run once at tt without mismatch on this comparator and once on that of attempt 2
+(``signoff sim signoff/gemsig.toml cal --corner tt --samples 0``). Both calibrations of the array
+ended with codes from 11 to 20 and up to 12 mV after trim (12.16 mV with attempt 2), the fault of the
+array that the offset row records. With this comparator the trip point of comparator 4 lay beyond
+the probe's reach, so that run gave no figure. The wider switches also put their junctions on the
+shared trim rails, which the trim bench's lumped banks of the other fourteen comparators leave out.
+The modulator bench was run only as the 20-cycle profile.
