@@ -203,4 +203,7 @@ ended with codes from 11 to 20 and up to 12 mV after trim (12.16 mV with attempt
 array that the offset row records. With this comparator the trip point of comparator 4 lay beyond
 the probe's reach, so that run gave no figure. The wider switches also put their junctions on the
 shared trim rails, which the trim bench's lumped banks of the other fourteen comparators leave out.
+With 0.5 pF more on each rail, a hand estimate of those junctions and of the channels of the
+switches that are on, the bench gave 1.971 mV and 30.36 mV at ss -40 C and 1.946 mV and 30.13 mV at
+ff -40 C (largest step and reach), so the deck keeps its lumped banks.
 The modulator bench was run only as the 20-cycle profile.
