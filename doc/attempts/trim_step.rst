@@ -96,14 +96,15 @@ Three faults of the bench made up the rest:
 
 - The trip point of code 0 was taken over its acquisition window as well, whose first decisions
   were made while the nodes settled after the jump from code 15 and the switch-on of the half step
-  (0.25 mV away in the first cycle). This gave the high step from code 0 to 1 in every ss run. Each
+  (0.25 mV away in the first cycle). This gave the high step from code 0 to 1 in the ss runs. Each
   trip point is now taken from the last window of its run.
 - Code windows started at 0.375 mV and ended on 12 uV moves, so a step was known within about
   24 uV. They now start at 0.1875 mV. The window after an acquisition keeps 0.375 mV, because with
   0.1875 mV code 0 was not bracketed at ss -40 C.
 - At trtol 25 the latch decided a difference of up to 0.5 mV at its input wrongly for whole runs of
-  cycles, so the trip point moved by 0.17 mV against the nodes once in a run. That was the 2.152 mV
-  of attempt 2 at ff 85 C with high R and C. At reltol 1e-5 (trtol 25) and at trtol 7 (reltol 1e-4)
+  cycles, so the trip point moved by 0.17 mV against the nodes once in a run, giving 2.147 to
+  2.149 mV at ff 85 C with high R and C. The 2.152 mV of attempt 2 there has the same size and is
+  taken to be the same fault (the circuit of attempt 2 was not rerun at trtol 7). At reltol 1e-5 (trtol 25) and at trtol 7 (reltol 1e-4)
   the largest step there is 1.980 and 1.981 mV. The deck runs at trtol 7, as the cal and modulator
   benches do.
 
