@@ -239,6 +239,14 @@ def ladder():
     s.mos("nl", "ME5", "bottom", "cal", "vcm", "vss", 10, 0.15)
     s.mos("p", "ME6", "bottom", "calb", "vcm", "vdd", 10, 0.15)
 
+    # the thirty threshold nodes hold about 45 pF, which the string alone charges to vcm
+    # with a time constant near 1 us, so the search would start with their common mode
+    # far below the signal pair's; each tap is therefore held on vcm while cal is high
+    s.group("taps on vcm while cal is high")
+    for tap in range(15):
+        s.mos("nl", "MV%d" % tap, "tap%d" % tap, "cal", "vcm", "vss", 4, 0.15,
+              note="about 0.5 kohm at ss, two threshold nodes settle within a p2" if tap == 0 else None)
+
     s.group("trim levels and preamplifier levels, %d units across the references" % TRIM_UNITS)
     levels = {1: "vtdown", 3: "vtmid", 5: "vtup", CASCODE_UNIT: "vcasc", OUTPUT_UNIT: "vcmo"}
     nodes = ["vrefn"] + [levels.get(k, "d%d" % k) for k in range(1, TRIM_UNITS)] + ["vrefp"]
