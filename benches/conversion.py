@@ -128,3 +128,42 @@ def check_cosim_log(text):
     for line in text.splitlines():
         if "co-simulator" in line or "Unable to open" in line:
             raise MeasureError("the logic did not load: %s" % line.strip())
+
+
+def decision_breakpoints(first_fall, period, start=1.0e-9, stop=3.8e-9, spacing=0.1e-9):
+    """Pulse sources on dummy nodes whose corners fall every spacing from start to stop after each falling clock edge.
+
+    ngspice's truncation-error control steps across a StrongARM decision in two or three steps of
+    about 150 ps, and the outcome of a near-balanced decision then depends on the step. A corner of
+    a source is a breakpoint, and after a breakpoint the next step is at most a tenth of the gap to
+    the following one, so these sources hold the step near spacing / 10 to spacing while the
+    comparators decide.
+    """
+    if not (period > 0 and spacing > 0 and 0 <= start < stop <= period / 2):
+        raise ValueError("breakpoint window %g to %g s does not fit a half period of %g s" % (start, stop, period))
+    corners = int(round((stop - start) / spacing)) + 1
+    lines = []
+    for index in range((corners + 3) // 4):
+        delay = first_fall + start + 4 * index * spacing
+        lines.append("vstep%d step%d 0 pulse(0 0.001 %.6g %.6g %.6g %.6g %.6g)"
+                     % (index, index, delay, spacing, spacing, spacing, period))
+        lines.append("rstep%d step%d 0 1meg" % (index, index))
+    return "\n".join(lines)
+
+
+def pulse_corners(line, stop_time):
+    """Corner times of one 'vNAME a b pulse(v1 v2 td tr tf pw per)' line up to stop_time."""
+    _, _, args = line.partition("pulse(")
+    try:
+        values = [float(word) for word in args.rstrip(")").split()]
+    except ValueError:
+        values = []
+    if len(values) != 7:
+        raise MeasureError("not a pulse source with seven values: %s" % line)
+    delay, rise, fall, width, period = values[2:]
+    times = []
+    start = delay
+    while start < stop_time:
+        times += [start, start + rise, start + rise + width, start + rise + width + fall]
+        start += period
+    return [t for t in times if t <= stop_time]

@@ -85,3 +85,27 @@ def test_average_power():
     assert cv.average_power_mw(time, current, 1.8, 0.6e-6, 0.9e-6) == pytest.approx(5.4, rel=1e-6)
     with pytest.raises(cv.MeasureError):
         cv.average_power_mw(time, current, 1.8, 0.0, 2e-6)
+
+
+def test_decision_breakpoints_cover_window():
+    lines = cv.decision_breakpoints(255e-9, 100e-9, start=1e-9, stop=3.8e-9, spacing=0.1e-9).splitlines()
+    sources = [line for line in lines if line.startswith("vstep")]
+    assert all(line.split()[2] == "0" for line in sources)
+    corners = sorted(t for line in sources for t in cv.pulse_corners(line, 460e-9))
+    first = [t for t in corners if t < 300e-9]
+    second = [t for t in corners if 300e-9 < t < 400e-9]
+    assert np.allclose(first, 256e-9 + 0.1e-9 * np.arange(len(first)))
+    assert first[0] == pytest.approx(256e-9) and first[-1] >= 258.8e-9 - 1e-15
+    assert np.allclose(second, np.array(first) + 100e-9)
+
+
+def test_decision_breakpoints_bad_window():
+    with pytest.raises(ValueError):
+        cv.decision_breakpoints(255e-9, 100e-9, start=3e-9, stop=1e-9)
+    with pytest.raises(ValueError):
+        cv.decision_breakpoints(255e-9, 100e-9, start=1e-9, stop=60e-9)
+
+
+def test_pulse_corners_garbled():
+    with pytest.raises(cv.MeasureError):
+        cv.pulse_corners("vstep0 a 0 pulse(0 1m 1n)", 1e-6)
