@@ -70,9 +70,6 @@ vclock clock_source 0 pulse(0 {vdd} {RAMP + 5e-9} 0.5n 0.5n {PERIOD / 2 - 0.5e-9
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 {RELEASE} 0 {RELEASE + 0.5e-9} {vdd})
 
-* time step held near 0.1 ns while the comparators decide
-{cv.decision_breakpoints(RAMP + 5e-9 + PERIOD / 2 + 0.25e-9, PERIOD)}
-
 * calibration logic
 abridge_in [clk reset_source {cmp}] [d_clk d_rst_n {vector("d_cmp", 15)}] to_digital
 * one threshold, so a clock edge never passes through an unknown state that the logic would take as a second edge
