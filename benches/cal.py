@@ -142,6 +142,9 @@ vclock clock_source 0 pulse(0 {vdd} {FIRST_EDGE - 0.5e-9} 1n 1n {PERIOD / 2 - 1e
 rclock clock_source clk 50
 xclkgen clk cal {" ".join(phases)} lat calo calob vpwr 0 clkgen
 
+* time step held under 0.2 ns while the comparators decide
+{cv.decision_breakpoints(FIRST_EDGE + PERIOD / 2, PERIOD)}
+
 * probe levels around each threshold, offered at the modulator input
 {filters}
 bcentre centre 0 v = {chosen}

@@ -130,14 +130,15 @@ def check_cosim_log(text):
             raise MeasureError("the logic did not load: %s" % line.strip())
 
 
-def decision_breakpoints(first_fall, period, start=1.0e-9, stop=3.8e-9, spacing=0.1e-9):
+def decision_breakpoints(first_fall, period, start=1.0e-9, stop=3.2e-9, spacing=0.2e-9):
     """Pulse sources on dummy nodes whose corners fall every spacing from start to stop after each falling clock edge.
 
     ngspice's truncation-error control steps across a StrongARM decision in two or three steps of
     about 150 ps, and the outcome of a near-balanced decision then depends on the step. A corner of
     a source is a breakpoint, and after a breakpoint the next step is at most a tenth of the gap to
     the following one, so these sources hold the step near spacing / 10 to spacing while the
-    comparators decide.
+    comparators decide. The default window covers the latch edge of clkgen at every corner (1.4 to
+    2.2 ns after the falling clock edge) and the decision after it.
     """
     if not (period > 0 and spacing > 0 and 0 <= start < stop <= period / 2):
         raise ValueError("breakpoint window %g to %g s does not fit a half period of %g s" % (start, stop, period))
