@@ -5,7 +5,9 @@
 // point of each comparator in turn at that comparator's own threshold. The
 // bench offers the quantizer an input of (code - 2^(Bits-1) + 1/2) steps from
 // the threshold; the probe reads the decision on the next clock edge and
-// clears the bit under test when it is 1.
+// clears the bit under test when it is 1. The comparators are taken from the
+// centre outwards, because the outer threshold nodes need about five cycles
+// after CAL falls to follow their taps back from VCM.
 module cal_probe #(
   parameter int Bits = 3,
   parameter int SettleCycles = 2
@@ -27,17 +29,22 @@ module cal_probe #(
   state_t          state;
   logic [Bits-1:0] probe;
   logic [3:0]      wait_count;
+  logic [3:0]      slot;
+  logic [3:0]      reach;
   logic            last;
 
+  // slot 0 is comparator 7, then 8, 6, 9, 5 and so on to 0
+  assign reach   = (slot + 4'd1) >> 1;
+  assign index   = slot[0] ? 4'd7 + reach : 4'd7 - reach;
   assign active  = (state == Trimmed);
-  assign last    = probe[0] && (index == 4'd14);
+  assign last    = probe[0] && (slot == 4'd14);
 
   always_ff @(posedge clk or negedge start_n)
     if (!start_n) begin
       state      <= Settle;
       release_n  <= 1'b0;
       wait_count <= '0;
-      index      <= '0;
+      slot       <= '0;
       code       <= Middle;
       probe      <= Middle;
     end else begin
@@ -62,7 +69,7 @@ module cal_probe #(
           if (probe[0]) begin
             code  <= Middle;
             probe <= Middle;
-            index <= last ? 4'd0 : index + 4'd1;
+            slot  <= last ? 4'd0 : slot + 4'd1;
           end
           if (last) state <= Finished;
         end

@@ -26,7 +26,12 @@ build/logic/reset.vvp: $(CTRL_RTL) tests/logic/gemsig_ctrl_reset_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s gemsig_ctrl_reset_tb -o $@ $^
 
-logic: build/logic/bench.vvp build/logic/reset.vvp
+build/logic/probe.vvp: benches/cal_probe.sv tests/logic/cal_probe_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s cal_probe_tb -o $@ $^
+
+logic: build/logic/bench.vvp build/logic/reset.vvp build/logic/probe.vvp
 	$(VVP) -n build/logic/bench.vvp
 	$(VVP) -n build/logic/reset.vvp
+	$(VVP) -n build/logic/probe.vvp
 
