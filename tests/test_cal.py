@@ -316,7 +316,7 @@ def test_check_log():
 
 
 def test_deck(plan):
-    text = cal.deck("/header.spice", "/cells.spice", "/project", 1.71, plan)
+    text = cal.deck("/header.spice", "/cells.spice", "/project", 1.71, plan, TT_EDGES)
     lines = text.splitlines()
     assert lines[0].startswith("* ")
     assert ".include /project/spice/quantizer.spice" in lines
@@ -332,3 +332,139 @@ def test_deck(plan):
     assert len(inputs) == 17 and len(outputs) == 75 + 2 + 4 + 2 + 4 + cal.PROBE_BITS
     assert 'sim_args=["cal_bench.vvp"]' in text
     assert "set num_threads=1" in lines and "set xtrtol=7" in lines
+    assert "clkgen" not in text
+    for phase in cal.PHASES:
+        assert any(line.startswith("b%s %s_source 0 v = 1.71 * (time < " % (phase, phase)) for line in lines)
+        assert "r%s %s_source %s %g" % (phase, phase, phase, cal.PHASE_RESISTANCE) in lines
+    buffer = [line.split() for line in lines if line.startswith("xcalinv")]
+    assert [device[1:3] for device in buffer] == [["calob", "cal"], ["calob", "cal"], ["calo", "calob"], ["calo", "calob"]]
+    assert all(device[5].startswith("sky130_fd_pr__") and device[9].startswith("ad=") for device in buffer)
+
+
+# clock phases
+TT_EDGES = cal.clkgen_edges("tt", 1.8, 27)
+
+
+def trapezoid(time, edges):
+    """Piecewise-linear wave through (time, level) corners, sampled at time."""
+    corners = np.array(edges)
+    return np.interp(time, corners[:, 0], corners[:, 1])
+
+
+def clock_wave(time, stop):
+    corners = [(0.0, 0.0)]
+    for cycle in range(int(stop / 100e-9) + 1):
+        start = cycle * 100e-9 + 10e-9
+        corners += [(start - 0.5e-9, 0.0), (start + 0.5e-9, VDD), (start + 49.5e-9, VDD), (start + 50.5e-9, 0.0)]
+    return trapezoid(time, corners)
+
+
+def phase_wave(time, stop, rise_delay, rise_time, fall_delay, fall_time, rise_after="rise"):
+    """Phase whose rise follows the clock edge rise_after, with linear edges of known 10-90% times."""
+    corners = [(0.0, 0.0)]
+    for cycle in range(int(stop / 100e-9) + 1):
+        rise_edge = cycle * 100e-9 + 10e-9 + (0.0 if rise_after == "rise" else 50e-9)
+        fall_edge = rise_edge + 50e-9
+        for middle, length, level in ((rise_edge + rise_delay, rise_time / 0.8, VDD),
+                                      (fall_edge + fall_delay, fall_time / 0.8, 0.0)):
+            corners += [(middle - length / 2, VDD - level), (middle + length / 2, level)]
+    return trapezoid(time, sorted(corners))
+
+
+TIME = np.arange(0.0, 1e-6, 5e-12)
+CLOCK = clock_wave(TIME, 1e-6)
+
+
+@pytest.mark.parametrize("rise_after", ["rise", "fall"])
+def test_edge_timing_known(rise_after):
+    wave = phase_wave(TIME, 1e-6, 3.2e-9, 0.2e-9, 0.6e-9, 0.4e-9, rise_after)
+    timing = cal.edge_timing(TIME, CLOCK, wave, VDD, 100e-9, 900e-9)
+    other = "fall" if rise_after == "rise" else "rise"
+    assert timing["rise"]["after"] == rise_after and timing["fall"]["after"] == other
+    assert timing["rise"]["delay"] == pytest.approx(3.2e-9, abs=1e-12)
+    assert timing["fall"]["delay"] == pytest.approx(0.6e-9, abs=1e-12)
+    assert timing["rise"]["transition"] == pytest.approx(0.2e-9, abs=1e-12)
+    assert timing["fall"]["transition"] == pytest.approx(0.4e-9, abs=1e-12)
+    assert timing["rise"]["count"] == 8 and timing["rise"]["spread"] < 1e-12
+
+
+def test_edge_timing_garbled():
+    with pytest.raises(MeasureError, match="no edge"):
+        cal.edge_timing(TIME, CLOCK, np.zeros(TIME.size), VDD, 100e-9, 900e-9)
+    # a rise that follows the clock's rise in one cycle and its fall in the next
+    wave = trapezoid(TIME, [(0.0, 0.0), (112e-9, 0.0), (112.2e-9, VDD), (130e-9, VDD), (130.2e-9, 0.0),
+                            (262e-9, 0.0), (262.2e-9, VDD), (280e-9, VDD), (280.2e-9, 0.0)])
+    with pytest.raises(MeasureError, match="both edges"):
+        cal.edge_timing(TIME, CLOCK, wave, VDD, 100e-9, 900e-9)
+    # a runt that never reaches 90%
+    runt = trapezoid(TIME, [(0.0, 0.0), (112e-9, 0.0), (112.2e-9, 0.8 * VDD), (130e-9, 0.8 * VDD), (130.2e-9, 0.0)])
+    with pytest.raises(MeasureError, match="full swing"):
+        cal.edge_timing(TIME, CLOCK, runt, VDD, 100e-9, 900e-9)
+
+
+def evaluate(expression, time):
+    """Value of a phase source's expression, with ngspice's ternary written for numpy."""
+    scale, _, inner = expression.partition(" * (")
+    condition, _, rest = inner[:-1].partition(" ? ")
+    start, _, periodic = rest.partition(" : ")
+    names = {"time": time, "tanh": np.tanh, "floor": np.floor, "min": np.minimum}
+    return float(scale) * np.where(eval(condition, names), eval(start, names), eval(periodic, names))
+
+
+@pytest.mark.parametrize("phase", cal.PHASES)
+def test_phase_expression_round_trip(phase):
+    stop = cal.edge(6)
+    time = np.arange(0.0, stop, 2e-12)
+    wave = evaluate(cal.phase_expression(phase, (1.1e-9, 0.15e-9, 2.3e-9, 0.3e-9), VDD), time)
+    clock = trapezoid(time, [(0.0, 0.0)] + [(cal.edge(n) + shift, level) for n in range(7)
+                                            for shift, level in ((-0.5e-9, 0), (0.5e-9, VDD), (49.5e-9, VDD), (50.5e-9, 0))])
+    timing = cal.edge_timing(time, clock, wave, VDD, cal.edge(0), stop)
+    assert timing["rise"]["after"] == cal.RISES_AFTER[phase]
+    assert timing["rise"]["count"] == 6 and timing["fall"]["count"] == 6
+    assert timing["rise"]["delay"] == pytest.approx(1.1e-9, abs=1e-12)
+    assert timing["fall"]["delay"] == pytest.approx(2.3e-9, abs=1e-12)
+    assert timing["rise"]["transition"] == pytest.approx(0.15e-9, abs=1e-12)
+    assert timing["fall"]["transition"] == pytest.approx(0.3e-9, abs=1e-12)
+    # before the first clock edge only the phases that are high while the clock is low are up
+    ramp = time < cal.SUPPLY_RAMP
+    high = cal.RISES_AFTER[phase] == "fall"
+    assert wave[ramp] == pytest.approx(VDD * time[ramp] / cal.SUPPLY_RAMP if high else 0.0, abs=1e-9)
+    assert wave[(time > cal.SUPPLY_RAMP) & (time < cal.edge(0))] == pytest.approx(VDD if high else 0.0, abs=1e-9)
+
+
+def test_clkgen_edges():
+    assert set(TT_EDGES) == set(cal.PHASES)
+    assert all(0 < value < 10e-9 for edges in TT_EDGES.values() for value in edges)
+    with pytest.raises(MeasureError, match="nokit"):
+        cal.clkgen_edges("nokit", 1.8, 27)
+    with pytest.raises(MeasureError, match="not 1.8 V and 85 C"):
+        cal.clkgen_edges("tt", 1.8, 85)
+
+
+def phase_table(shifts=None):
+    stop = 1e-6
+    table = {"time": TIME, "v(clk)": CLOCK}
+    for phase in cal.PHASES:
+        rise_delay, rise_time, fall_delay, fall_time = TT_EDGES[phase]
+        rise_delay += (shifts or {}).get(phase, 0.0)
+        table["v(%s)" % phase] = phase_wave(TIME, stop, rise_delay, rise_time, fall_delay, fall_time, cal.RISES_AFTER[phase])
+    return table
+
+
+def test_phase_errors():
+    delay, transition = cal.phase_errors(phase_table(), VDD, TT_EDGES, 100e-9, 900e-9)
+    assert delay[0] < 1e-12 and transition[0] < 1e-12
+
+
+@pytest.mark.parametrize("shifts, worst", [({"p2": 30e-12, "lat": -20e-12}, "p2 rise"),
+                                           ({"p2": -20e-12, "lat": 30e-12}, "lat rise")])
+def test_phase_errors_worst_in_either_order(shifts, worst):
+    delay, _ = cal.phase_errors(phase_table(shifts), VDD, TT_EDGES, 100e-9, 900e-9)
+    assert delay == (pytest.approx(30e-12, abs=1e-12), worst)
+
+
+def test_phase_errors_swapped():
+    table = phase_table()
+    table["v(p2)"], table["v(p2b)"] = table["v(p2b)"], table["v(p2)"]
+    with pytest.raises(MeasureError, match="p2"):
+        cal.phase_errors(table, VDD, TT_EDGES, 100e-9, 900e-9)
