@@ -287,9 +287,6 @@ vclock clock_source 0 pulse(0 {vdd} {FIRST_EDGE - 0.5e-9} 1n 1n {PERIOD / 2 - 1e
 rclock clock_source clk 50
 {phase_sources}
 
-* cal buffer
-{cal_buffer}
-
 * probe levels around each threshold, offered at the modulator input
 {filters}
 bcentre centre 0 v = {chosen}
@@ -310,6 +307,11 @@ rinn inn_source inn {INPUT_RESISTANCE}
 xadder inp inn x1p x1n x2p x2n yp yn cm calo calob pa pab p2 p2b p2d p2db vpwr 0 adder
 xq vpwr 0 yp yn refp refn cm calo calob p1 p2 lat vbn {" ".join(trim)} {" ".join(q)} {" ".join(qb)} quantizer
 {chr(10).join("c%s %s 0 20f" % (name, name) for name in q + qb)}
+
+* cal buffer
+* mismatch is drawn instance by instance in deck order, so the bench's own devices come after the
+* adder and the quantizer and leave the draws of each seed to them
+{cal_buffer}
 
 * calibration logic and probe
 vstart start_source 0 pwl(0 0 {START} 0 {START + 1e-9} {vdd})
