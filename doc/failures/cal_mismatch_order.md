@@ -1,0 +1,19 @@
+# Trim codes of every seed changed when clkgen left the cal bench
+
+## Symptom
+
+The cal bench with bench sources in place of clkgen gave different trim codes at tt seed 1 for all
+but one comparator, and the untrimmed offset of comparator 11 moved from 34.4 mV to 10.7 mV. No
+change of phase timing moves an untrimmed offset by 24 mV.
+
+## Cause
+
+ngspice draws the mismatch of the kit devices instance by instance in deck order. clkgen (92 MOS)
+and then the two inverters of the cal buffer came before the adder and the quantizer, so the same
+seed drew a different mismatch sample for every comparator.
+
+## Fix
+
+The cal buffer is placed after the quantizer, so the adder and the quantizer take the first draws
+after the bias cell. The old and new benches were compared with clkgen moved after the quantizer in
+the old one, which gives both the same draws.
