@@ -96,9 +96,10 @@ PHASE_WRAP = 25e-9
 TANH_10_90 = 2 * np.arctanh(0.8)
 
 # ngspice resolves every edge with two or three time points, in clkgen as here, so one record
-# times an edge only within about 0.1 ns. Without breakpoints it steps across the quiet edges of
-# lat (the latch reset) in 0.4 to 0.6 ns, which sets the transition tolerance.
-PHASE_DELAY_TOLERANCE = 60e-12
+# times an edge only within about 0.1 ns, and clkgen's own delays differ by up to 90 ps between
+# seeds at tt. Without breakpoints ngspice steps across the quiet edges of lat (the latch reset)
+# in 0.4 to 0.6 ns, which sets the transition tolerance.
+PHASE_DELAY_TOLERANCE = 100e-12
 PHASE_TRANSITION_TOLERANCE = 0.5e-9
 
 # CAL reaches the adder and the ladder through two inverters sized as clkgen's output buffer
