@@ -39,7 +39,7 @@ SETTLE_CYCLES = 2
 SYNC_CYCLES = 2
 SEARCH_CYCLES = 20
 CAL_CYCLE_LIMIT = 64
-TAIL_CYCLES = 2
+TAIL_CYCLES = 1
 
 # trim step at the adder output, 4 C_u V_t / C_node; the untrimmed offsets are taken back
 # from the trimmed ones through it, because trim code c moves a trip point by (c - 15.5) steps
