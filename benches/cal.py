@@ -1,5 +1,4 @@
 import os
-import resource
 import subprocess
 import sys
 
@@ -9,7 +8,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import conversion as cv
 import offsets
 import trip
-from modulator import run_statistics
 
 PERIOD = 100e-9
 SUPPLY_RAMP = 200e-9
@@ -49,62 +47,6 @@ TRIM_CENTRE = 15.5
 # the taps move when the comparators sample them, so the bench centres its probe on a filtered copy
 THRESHOLD_FILTER = 100e-9
 
-# clock phases
-# clkgen is not under test here, so bench sources make the phases. The table holds clkgen's own
-# edges at the phase nodes of this bench with clkgen in place (commit 7b61c9d, seed 1, whole runs at
-# tt and ss, the first 10 cycles at ff): the delay of each edge after the 50% crossing of the clock
-# edge that leads it, and its 10-90% time, in ns.
-PHASES = ["p1", "p2", "p2b", "p2d", "p2db", "pa", "pab", "lat"]
-RISES_AFTER = {"p1": "rise", "p2": "fall", "p2b": "rise", "p2d": "fall", "p2db": "rise",
-               "pa": "rise", "pab": "fall", "lat": "fall"}
-CLKGEN_EDGES = {
-    "tt": {"vdd": 1.8, "temp": 27, "edges": {
-        # rise delay, rise time, fall delay, fall time
-        "p1": (3.758, 0.357, 0.239, 0.310),
-        "p2": (3.965, 0.328, 0.401, 0.332),
-        "p2b": (0.439, 0.164, 4.005, 0.199),
-        "p2d": (5.056, 0.224, 1.512, 0.270),
-        "p2db": (1.550, 0.351, 5.166, 0.170),
-        "pa": (1.594, 0.374, 3.957, 0.259),
-        "pab": (4.046, 0.207, 1.745, 0.289),
-        "lat": (1.583, 0.471, 5.101, 0.171)}},
-    "ss": {"vdd": 1.71, "temp": -40, "edges": {
-        "p1": (4.498, 0.414, 0.519, 0.285),
-        "p2": (4.858, 0.402, 0.495, 0.180),
-        "p2b": (0.543, 0.158, 4.883, 0.250),
-        "p2d": (6.185, 0.234, 1.757, 0.380),
-        "p2db": (1.890, 0.406, 6.299, 0.159),
-        "pa": (1.931, 0.392, 4.835, 0.269),
-        "pab": (4.936, 0.289, 2.072, 0.246),
-        "lat": (2.148, 0.317, 6.118, 0.184)}},
-    "ff": {"vdd": 1.89, "temp": 85, "edges": {
-        "p1": (3.301, 0.241, 0.226, 0.273),
-        "p2": (3.454, 0.322, 0.345, 0.362),
-        "p2b": (0.268, 0.321, 3.436, 0.249),
-        "p2d": (4.414, 0.180, 1.336, 0.221),
-        "p2db": (1.356, 0.286, 4.518, 0.156),
-        "pa": (1.395, 0.304, 3.401, 0.282),
-        "pab": (3.474, 0.236, 1.519, 0.234),
-        "lat": (1.415, 0.302, 4.455, 0.168)}},
-}
-
-# each phase source drives through about the on-resistance of clkgen's output inverters (140 ohm
-# nfet, 300 ohm pfet at tt) into clkgen's estimated wire load and the real switches
-PHASE_RESISTANCE = 200
-PHASE_WIRE = 40e-15
-PHASE_WRAP = 25e-9
-TANH_10_90 = 2 * np.arctanh(0.8)
-
-# ngspice resolves every edge with two or three time points, in clkgen as here, so one record
-# times an edge only within about 0.1 ns, and clkgen's own delays differ by up to 90 ps between
-# seeds at tt. Without breakpoints ngspice steps across the quiet edges of lat (the latch reset)
-# in 0.4 to 0.6 ns, which sets the transition tolerance.
-PHASE_DELAY_TOLERANCE = 100e-12
-PHASE_TRANSITION_TOLERANCE = 0.5e-9
-
-# CAL reaches the adder and the ladder through two inverters sized as clkgen's output buffer
-CAL_BUFFER_WIDTH = 3.36
-
 SOURCES = ["rtl/gemsig_ctrl.sv", "rtl/gemsig_ctrl_cosim.sv", "benches/cal_probe.sv"]
 VVP = "build/cosim/cal_bench.vvp"
 
@@ -139,94 +81,7 @@ def names(prefix, count):
     return ["%s%d" % (prefix, index) for index in range(count)]
 
 
-def edge_timing(time, reference, wave, vdd, start, stop):
-    """Mean delay and 10-90% time of the rising and falling edges of wave from start to stop.
-
-    Each edge is timed from the last 50% crossing of reference before its own, and every edge of
-    one direction must follow reference edges of one direction."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    half = vdd / 2
-    leads = [(t, "rise") for t in cv.crossings(time, reference, half, rising=True)]
-    leads += [(t, "fall") for t in cv.crossings(time, reference, half, rising=False)]
-    leads.sort()
-    lead_times = np.array([t for t, _ in leads])
-
-    result = {}
-    for direction, rising in (("rise", True), ("fall", False)):
-        middles = cv.crossings(time, wave, half, rising=rising)
-        middles = middles[(middles >= start) & (middles < stop)]
-        if middles.size == 0:
-            continue
-        low = cv.crossings(time, wave, 0.1 * vdd, rising=rising)
-        high = cv.crossings(time, wave, 0.9 * vdd, rising=rising)
-        first, last = (low, high) if rising else (high, low)
-        delays, transitions, after = [], [], set()
-        for middle in middles:
-            index = np.searchsorted(lead_times, middle) - 1
-            before = first[first <= middle]
-            beyond = last[last >= middle]
-            if index < 0 or before.size == 0 or beyond.size == 0:
-                raise cv.MeasureError("the %s at %.5g s has no leading edge or no full swing" % (direction, middle))
-            after.add(leads[index][1])
-            delays.append(middle - lead_times[index])
-            transitions.append(beyond[0] - before[-1])
-        if len(after) != 1:
-            raise cv.MeasureError("the %s edges follow both edges of the reference" % direction)
-        result[direction] = {"after": after.pop(), "delay": float(np.mean(delays)),
-                             "spread": float(np.ptp(delays)), "transition": float(np.mean(transitions)),
-                             "count": len(delays)}
-    if not result:
-        raise cv.MeasureError("no edge between %.4g and %.4g s" % (start, stop))
-    return result
-
-
-# a pwl or pulse source puts a breakpoint at both ends of every edge, 32 a cycle, and ngspice
-# restarts from a tiny step at each; that nearly doubled the time points, so the phases are
-# smooth behavioural sources without breakpoints
-def phase_expression(phase, edges, vdd):
-    """Behavioural source expression of one phase.
-
-    Each edge is a tanh step of the given 10-90% time centred on its 50% time, and the wave repeats
-    every clock period from the first clock edge on. Before that the clock is low, so the phases
-    that are high in its low half follow the supply ramp. The cycle wraps 25 ns ahead of a rising
-    clock edge, where no phase moves."""
-    rise_delay, rise_time, fall_delay, fall_time = edges
-    rise_after_fall = RISES_AFTER[phase] == "fall"
-    rise = rise_delay + (PERIOD / 2 if rise_after_fall else 0.0)
-    fall = fall_delay + (0.0 if rise_after_fall else PERIOD / 2)
-    origin = FIRST_EDGE - PHASE_WRAP
-    cycle = "(time - %.10g - %g * floor((time - %.10g) / %g) - %g)" % (origin, PERIOD, origin, PERIOD, PHASE_WRAP)
-    step = lambda at, transition: "0.5 * (1 + tanh((%s - %.6g) / %.6g))" % (cycle, at, transition / TANH_10_90)
-    if rise < fall:
-        periodic = "%s - %s" % (step(rise, rise_time), step(fall, fall_time))
-    else:
-        periodic = "1 - %s + %s" % (step(fall, fall_time), step(rise, rise_time))
-    start = "min(time / %g, 1)" % SUPPLY_RAMP if rise_after_fall else "0"
-    return "%g * (time < %.10g ? %s : %s)" % (vdd, origin, start, periodic)
-
-
-def phase_deck(sources, vdd):
-    lines = []
-    for phase in PHASES:
-        lines.append("b%s %s_source 0 v = %s" % (phase, phase, phase_expression(phase, sources[phase], vdd)))
-        lines.append("r%s %s_source %s %g" % (phase, phase, phase, PHASE_RESISTANCE))
-        lines.append("c%s %s 0 %g" % (phase, phase, PHASE_WIRE))
-    return "\n".join(lines)
-
-
-def inverter(name, output, input, width):
-    """One inverter of kit devices, the pfet twice the nfet's width, with their junction areas."""
-    lines = []
-    for kind, device, rail, size in (("p", "pfet", "vpwr", 2 * width), ("n", "nfet", "0", width)):
-        lines.append("x%s%s %s %s %s %s sky130_fd_pr__%s_01v8 L=0.15 W=%g nf=2 ad='int((nf+1)/2) * W/nf * 0.29' "
-                     "as='int((nf+2)/2) * W/nf * 0.29'\n+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' "
-                     "ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1"
-                     % (name, kind, output, input, rail, rail, device, size))
-    return "\n".join(lines)
-
-
-def deck(header, netlist, root, vdd, plan, sources):
+def deck(header, netlist, root, vdd, plan):
     trim = names("trim", 5 * COMPARATORS)
     q = names("q", COMPARATORS)
     qb = names("qb", COMPARATORS)
@@ -239,7 +94,7 @@ def deck(header, netlist, root, vdd, plan, sources):
     taps = ["v(xq.tap%d)" % k for k in range(COMPARATORS)]
     waves = ["v(clk)", "v(lat)", "v(cal)", "v(yp)", "v(yn)"]
     waves += ["v(%s)" % n for n in probe[:2] + index + q] + taps
-    waves += ["v(%s)" % n for n in PHASES + ["calo", "calob"]]
+    phases = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "pa", "pab"]
     finals = "\n".join("let final_%s = v(%s)[last]" % (n, n) for n in trim)
 
     # bridge levels enter linearly, so a switching bit moves the input smoothly
@@ -257,8 +112,6 @@ def deck(header, netlist, root, vdd, plan, sources):
         for k in range(COMPARATORS))
     gain = plan["gain"]
     hold = [edge(gain) + t for t in HOLD_WINDOW]
-    phase_sources = phase_deck(sources, vdd)
-    cal_buffer = inverter("calinv1", "calob", "cal", CAL_BUFFER_WIDTH) + "\n" + inverter("calinv2", "calo", "calob", CAL_BUFFER_WIDTH)
     integrators = "\n".join("r%s cm %s %d" % (node, node, INTEGRATOR_RESISTANCE) for node in ["x1p", "x1n", "x2p", "x2n"])
 
     return f"""* gemsig quantizer calibration and comparator offsets through the adder
@@ -287,7 +140,7 @@ xbias ibias_node vbn vbp vbnc vbpc vpwr 0 bias
 * clock and phases
 vclock clock_source 0 pulse(0 {vdd} {FIRST_EDGE - 0.5e-9} 1n 1n {PERIOD / 2 - 1e-9} {PERIOD})
 rclock clock_source clk 50
-{phase_sources}
+xclkgen clk cal {" ".join(phases)} lat calo calob vpwr 0 clkgen
 
 * probe levels around each threshold, offered at the modulator input
 {filters}
@@ -309,11 +162,6 @@ rinn inn_source inn {INPUT_RESISTANCE}
 xadder inp inn x1p x1n x2p x2n yp yn cm calo calob pa pab p2 p2b p2d p2db vpwr 0 adder
 xq vpwr 0 yp yn refp refn cm calo calob p1 p2 lat vbn {" ".join(trim)} {" ".join(q)} {" ".join(qb)} quantizer
 {chr(10).join("c%s %s 0 20f" % (name, name) for name in q + qb)}
-
-* cal buffer
-* mismatch is drawn instance by instance in deck order, so the bench's own devices come after the
-* adder and the quantizer and leave the draws of each seed to them
-{cal_buffer}
 
 * calibration logic and probe
 vstart start_source 0 pwl(0 0 {START} 0 {START + 1e-9} {vdd})
@@ -342,7 +190,7 @@ wrdata cal.txt {" ".join(waves)}
 let last = length(time) - 1
 {finals}
 print {" ".join("final_" + n for n in trim)} > trim.txt
-rusage all
+rusage time
 quit
 .endc
 .end
@@ -503,102 +351,34 @@ def write_details(path, details, missed=()):
             handle.write(line + "\n")
 
 
-def clkgen_edges(corner, vdd, temp):
-    """clkgen's edges at the phase nodes at this corner, in seconds."""
-    entry = CLKGEN_EDGES.get(corner)
-    if entry is None:
-        raise cv.MeasureError("no clkgen timing for corner %s" % corner)
-    if abs(entry["vdd"] - vdd) > 1e-6 or abs(entry["temp"] - temp) > 1e-6:
-        raise cv.MeasureError("clkgen timing of %s is at %g V and %g C, not %g V and %g C"
-                              % (corner, entry["vdd"], entry["temp"], vdd, temp))
-    return {phase: tuple(1e-9 * value for value in entry["edges"][phase]) for phase in PHASES}
-
-
-def phase_errors(table, vdd, targets, start, stop):
-    """Largest delay and 10-90% time errors of the phase nodes against targets, in seconds."""
-    worst_delay = worst_transition = (0.0, "")
-    for phase in PHASES:
-        timing = edge_timing(table["time"], table["v(clk)"], table["v(%s)" % phase], vdd, start, stop)
-        rise_delay, rise_time, fall_delay, fall_time = targets[phase]
-        expected = {"rise": (RISES_AFTER[phase], rise_delay, rise_time),
-                    "fall": ("fall" if RISES_AFTER[phase] == "rise" else "rise", fall_delay, fall_time)}
-        for direction, (after, delay, transition) in expected.items():
-            if direction not in timing:
-                raise cv.MeasureError("%s never made a %s" % (phase, direction))
-            found = timing[direction]
-            if found["after"] != after:
-                raise cv.MeasureError("the %s of %s follows the clock's %s, not its %s" % (direction, phase, found["after"], after))
-            label = "%s %s" % (phase, direction)
-            worst_delay = max(worst_delay, (abs(found["delay"] - delay), label))
-            worst_transition = max(worst_transition, (abs(found["transition"] - transition), label))
-    return worst_delay, worst_transition
-
-
 def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     folder = environment("SIGNOFF_DIR")
     vdd = float(environment("SIGNOFF_VDD"))
-    temp = float(environment("SIGNOFF_TEMP"))
-    corner = environment("SIGNOFF_CORNER")
     root = os.getcwd()
 
     if not os.path.isfile(os.path.join(root, "spice", "quantizer.spice")):
         sys.exit("cal: spice/quantizer.spice is missing")
     stage_logic(root, folder)
 
-    # a profile run stops a number of cycles after the first clock edge and reports its cost only
-    cycles = os.environ.get("SIGNOFF_CYCLES")
     plan = schedule()
-    if cycles:
-        plan["stop"] = edge(int(float(cycles)))
-    try:
-        targets = clkgen_edges(corner, vdd, temp)
-    except cv.MeasureError as error:
-        sys.exit("cal: %s" % error)
     with open(os.path.join(folder, "cal.sp"), "w") as handle:
-        handle.write(deck(header, netlist, root, vdd, plan, targets))
+        handle.write(deck(header, netlist, root, vdd, plan))
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run = subprocess.run(["ngspice", "-b", "cal.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(folder, "ngspice.log"), "w") as handle:
         handle.write(run.stdout + run.stderr)
     if run.returncode != 0:
         sys.exit("cal: ngspice failed (exit %d), see ngspice.log" % run.returncode)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     try:
         check_log(run.stdout + run.stderr)
-        statistics = run_statistics(run.stdout)
-        table = cv.read_table(os.path.join(folder, "cal.txt"), ["time", "v(clk)"] + ["v(%s)" % p for p in PHASES])
-        worst_delay, worst_transition = phase_errors(table, vdd, targets, edge(SETTLE_CYCLES), plan["stop"] - PERIOD)
-    except cv.MeasureError as error:
-        sys.exit("cal: %s" % error)
-
-    count = (plan["stop"] - FIRST_EDGE) / PERIOD
-    print("cycles = %.0f" % count)
-    print("cpu_s = %.1f" % cpu)
-    print("cpu_per_cycle_s = %.2f" % (cpu / count))
-    print("points_per_cycle = %.1f" % (statistics["points"] / count))
-    print("rejected_per_cycle = %.1f" % (statistics["rejected"] / count))
-    print("phase_delay_error_ps = %.1f" % (1e12 * worst_delay[0]))
-    print("phase_transition_error_ps = %.1f" % (1e12 * worst_transition[0]))
-    missed = None
-    if worst_delay[0] > PHASE_DELAY_TOLERANCE or worst_transition[0] > PHASE_TRANSITION_TOLERANCE:
-        missed = ("cal: the phases miss clkgen's edges by %.0f ps (%s delay) and %.0f ps (%s 10-90%% time)"
-                  % (1e12 * worst_delay[0], worst_delay[1], 1e12 * worst_transition[0], worst_transition[1]))
-    if cycles:
-        sys.exit(missed)
-
-    # the offsets are kept for the record even when the phases missed
-    try:
         figures, details = measure(folder, vdd, plan)
     except cv.MeasureError as error:
-        sys.exit(missed or "cal: %s" % error)
+        sys.exit("cal: %s" % error)
     write_details(os.path.join(folder, "offsets.txt"), details)
-    if missed:
-        sys.exit(missed)
+
     for name, value in figures.items():
         print("%s = %.4g" % (name, value))
 

@@ -442,3 +442,428 @@ measures the adder's gain in the run, and bisects each comparator with three dec
 against 123 for the first cut. Without `rshunt` its switched nodes took about 12.7 Newton iterations
 a point (doc/failures/switched_node_iterations.md), and the first whole run was stopped at 40 CPU
 minutes.
+
+Clock phases from bench sources
+-------------------------------
+
+The cal bench does not test clkgen, which the modulator bench simulates whole, so its phases could
+come from bench sources. A version of the bench was built and run that way, and it is not kept: with
+the same mismatch sample it changed the comparators' decisions (below). The bench still simulates
+clkgen. The runs below set out what was measured, for a later attempt.
+
+In that version every phase with a load in the cal bench (p1, p2, p2b, p2d, p2db, pa, pab and lat)
+was a behavioural source with tanh edges, driving through 200 ohm into clkgen's 40 fF wire estimate
+and the real switches. The resistor lies between the on-resistance of the nfet (140 ohm) and of the
+pfet (300 ohm) of clkgen's output inverters at tt. Each edge had the delay from its clock edge and
+the 10-90% time that clkgen gives at the same node of the same bench at the run's corner, from the
+table below. p1b, p1d and p1db have no load in the cal bench and were not driven. CAL reached calo
+and calob through two inverters of kit devices sized as clkgen's output buffer (nfet 3.36 um, pfet
+6.72 um), placed after the quantizer. The bench lost clkgen's 92 MOS and gained 4. Each run measured
+its own phase nodes and failed when the mean delay of an edge missed clkgen's by more than 100 ps or
+its 10-90% time by more than 0.5 ns.
+
+clkgen's edges
+~~~~~~~~~~~~~~
+
+The table gives clkgen's edges at its output nodes in the cal bench of commit 7b61c9d at seed 1, with
+those nodes added to the saved vectors::
+
+  signoff sim signoff/gemsig.toml cal --corner tt --samples 2 -j 2 --out build/calphase/old_tt
+
+The tt and ss figures are means over the 71 cycles from reset release to the end of a whole run. The
+ff figures come from the first 10 cycles (7 measured) of the same deck with the ff header, because
+no whole run at ff fitted in the time. At tt the first 10 cycles agree with the whole run within
+60 ps. Delays are from the 50% crossing of the clock edge named, those of calo and calob from the
+fall of CAL, in ns.
+
+.. list-table:: clkgen's edges in the cal bench, delay and 10-90% time in ns
+   :header-rows: 1
+
+   * - Edge
+     - After
+     - tt delay
+     - tt 10-90%
+     - ss delay
+     - ss 10-90%
+     - ff delay
+     - ff 10-90%
+   * - p2 falls
+     - CLK rise
+     - 0.40
+     - 0.33
+     - 0.50
+     - 0.18
+     - 0.35
+     - 0.36
+   * - p2b rises
+     - CLK rise
+     - 0.44
+     - 0.16
+     - 0.54
+     - 0.16
+     - 0.27
+     - 0.32
+   * - p2d falls
+     - CLK rise
+     - 1.51
+     - 0.27
+     - 1.76
+     - 0.38
+     - 1.34
+     - 0.22
+   * - p2db rises
+     - CLK rise
+     - 1.55
+     - 0.35
+     - 1.89
+     - 0.41
+     - 1.36
+     - 0.29
+   * - pa rises
+     - CLK rise
+     - 1.59
+     - 0.37
+     - 1.93
+     - 0.39
+     - 1.40
+     - 0.30
+   * - pab falls
+     - CLK rise
+     - 1.74
+     - 0.29
+     - 2.07
+     - 0.25
+     - 1.52
+     - 0.23
+   * - p1 rises
+     - CLK rise
+     - 3.76
+     - 0.36
+     - 4.50
+     - 0.41
+     - 3.30
+     - 0.24
+   * - p1b falls
+     - CLK rise
+     - 3.83
+     - 0.27
+     - 4.57
+     - 0.37
+     - 3.32
+     - 0.27
+   * - p1d rises
+     - CLK rise
+     - 4.97
+     - 0.20
+     - 5.96
+     - 0.24
+     - 4.34
+     - 0.17
+   * - p1db falls
+     - CLK rise
+     - 5.08
+     - 0.15
+     - 6.10
+     - 0.15
+     - 4.43
+     - 0.13
+   * - lat falls
+     - CLK rise
+     - 5.10
+     - 0.17
+     - 6.12
+     - 0.18
+     - 4.46
+     - 0.17
+   * - p1 falls
+     - CLK fall
+     - 0.24
+     - 0.31
+     - 0.52
+     - 0.29
+     - 0.23
+     - 0.27
+   * - p1b rises
+     - CLK fall
+     - 0.44
+     - 0.15
+     - 0.64
+     - 0.08
+     - 0.24
+     - 0.32
+   * - p1d falls
+     - CLK fall
+     - 1.46
+     - 0.30
+     - 1.82
+     - 0.36
+     - 1.34
+     - 0.20
+   * - p1db rises
+     - CLK fall
+     - 1.56
+     - 0.47
+     - 2.13
+     - 0.22
+     - 1.37
+     - 0.25
+   * - lat rises
+     - CLK fall
+     - 1.58
+     - 0.47
+     - 2.15
+     - 0.32
+     - 1.42
+     - 0.30
+   * - pa falls
+     - CLK fall
+     - 3.96
+     - 0.26
+     - 4.83
+     - 0.27
+     - 3.40
+     - 0.28
+   * - p2 rises
+     - CLK fall
+     - 3.97
+     - 0.33
+     - 4.86
+     - 0.40
+     - 3.45
+     - 0.32
+   * - p2b falls
+     - CLK fall
+     - 4.01
+     - 0.20
+     - 4.88
+     - 0.25
+     - 3.44
+     - 0.25
+   * - pab rises
+     - CLK fall
+     - 4.05
+     - 0.21
+     - 4.94
+     - 0.29
+     - 3.47
+     - 0.24
+   * - p2d rises
+     - CLK fall
+     - 5.06
+     - 0.22
+     - 6.19
+     - 0.23
+     - 4.41
+     - 0.18
+   * - p2db falls
+     - CLK fall
+     - 5.17
+     - 0.17
+     - 6.30
+     - 0.16
+     - 4.52
+     - 0.16
+   * - calo falls
+     - CAL fall
+     - 0.17
+     - 0.11
+     - 0.21
+     - 0.08
+     - 
+     - 
+   * - calob rises
+     - CAL fall
+     - 0.25
+     - 0.10
+     - 0.30
+     - 0.10
+     - 
+     - 
+
+ngspice takes two or three time points across most of these edges, in clkgen as with the sources,
+so one edge is placed only within 0.1 to 0.5 ns (the spread over a run) and the 10-90% times are
+as coarse. At tt the means of seeds 1 and 2 differ by up to 90 ps (the rise of p2db), through the
+mismatch of clkgen's own devices. The windows that the quantizer and the adder depend on are
+differences of these delays. The table gives them for clkgen and for the bench sources at seed 1
+(ff from the first 10 cycles of each bench).
+
+.. list-table:: Windows in ns, clkgen and bench sources
+   :header-rows: 1
+
+   * - Window
+     - tt, clkgen
+     - tt, sources
+     - ss, clkgen
+     - ss, sources
+     - ff, clkgen
+     - ff, sources
+   * - p1 falls to p2 rises (non-overlap)
+     - 3.73
+     - 3.70
+     - 4.34
+     - 4.36
+     - 3.23
+     - 3.20
+   * - p2 falls to p1 rises (non-overlap)
+     - 3.36
+     - 3.34
+     - 4.00
+     - 3.99
+     - 2.96
+     - 2.90
+   * - lat rises to p2 rises (decision window)
+     - 2.38
+     - 2.37
+     - 2.71
+     - 2.75
+     - 2.04
+     - 2.06
+   * - p2 rises to p2d rises
+     - 1.09
+     - 1.08
+     - 1.33
+     - 1.31
+     - 0.96
+     - 0.93
+
+With the bench sources the delays agreed within 50 ps at tt,
+25 ps at ss and 59 ps at ff (the fall of p1, which drives the ladder's switches, lags most). The
+worst 10-90% time is the fall of lat (the latch reset, 5 to 6 ns after the rising clock edge), which
+ngspice crosses in one or two steps of 0.4 to 0.6 ns because little else moves then: 0.24 ns over
+clkgen's at tt, 0.36 ns at ss and 0.25 ns at ff. The rise of lat, which fires the comparators, is
+resolved finely in both benches.
+
+A pwl or pulse source was tried first. It puts a breakpoint at both ends of every edge, 32 a cycle,
+and ngspice restarts from a short step at each. In the first 10 cycles at tt it took 237 accepted
+points a cycle against 133 with clkgen, where the behavioural sources took 104
+(doc/failures/cal_phase_breakpoints.md).
+
+Mismatch draws
+~~~~~~~~~~~~~~
+
+ngspice draws the mismatch of the kit devices instance by instance in deck order. In the bench of
+commit 7b61c9d clkgen comes before the adder and the quantizer, so taking it out gave every seed a
+different sample: the thresholds at tt seed 1 moved by up to 3.2 mV and every untrimmed offset
+changed (doc/failures/cal_mismatch_order.md). The reference for the comparison below is therefore
+the bench of commit 7b61c9d with clkgen moved after the quantizer, which draws the same sample for
+the adder and the quantizer as the version with sources. Its thresholds agree with that version's
+within 2 uV at every seed compared.
+
+Old and new bench
+~~~~~~~~~~~~~~~~~
+
+Each run is ``signoff sim signoff/gemsig.toml cal --corner CORNER --samples 2 -j 1`` at seed 1 or 2,
+the reference from a copy of the tree with clkgen moved. The CPU time is ngspice's analysis time over
+the 74 cycles from the first clock edge, taken while six to ten other simulations shared the 8
+cores, so the same deck varies by about 10% between runs. The offsets are those of offsets.txt,
+whose probe places a trip point within 3 mV, so single offsets move in steps of 6 mV.
+
+.. list-table:: Cal runs with clkgen and with bench sources, 74 cycles each
+   :header-rows: 1
+
+   * - Run
+     - Accepted points a cycle
+     - CPU a cycle
+     - Codes equal to the reference
+     - Largest change of a probed offset
+     - Worst probed offset
+   * - tt seed 1, commit 7b61c9d
+     - 134
+     - 10.4 s
+     - (other sample)
+     -
+     - 12.3 mV, one out of reach
+   * - tt seed 1, reference
+     - 133
+     - 10.4 s
+     -
+     -
+     - 18.0 mV
+   * - tt seed 1, sources
+     - 105
+     - 6.5 s
+     - no, 11 of 15 differ
+     - 30.0 mV (comparator 7)
+     - 18.4 mV
+   * - tt seed 2, commit 7b61c9d
+     - 133
+     - 9.6 s
+     - (other sample)
+     -
+     - 12.1 mV
+   * - tt seed 2, reference
+     - 132
+     - 10.9 s
+     -
+     -
+     - 12.4 mV
+   * - tt seed 2, sources
+     - 105
+     - 6.6 s
+     - no, 15 of 15 differ
+     - 18.0 mV (comparator 2)
+     - 12.2 mV
+   * - ss seed 1, commit 7b61c9d
+     - 148
+     - 12.1 s
+     - (other sample)
+     -
+     - 15.9 mV, two out of reach
+   * - ss seed 1, reference
+     - 149
+     - 11.6 s
+     -
+     -
+     - 14.6 mV, one out of reach
+   * - ss seed 1, sources
+     - 113
+     - 6.4 s
+     - no, 14 of 15 differ
+     - 23.8 mV (comparator 1)
+     - 18.4 mV, two out of reach
+
+The sources cut the CPU a cycle by about 38% at tt and 45% at ss, and would have brought a cal run to
+about 8 CPU minutes and 30 runs to about 240, against about 400 with clkgen. They changed the codes,
+and the cause was found in the comparators' decisions. In the first cycles after power-up, where the
+inputs and trims are static, many comparators alternated between 0 and 1 from cycle to cycle with the
+smooth sources, where the pwl sources at the same draws gave runs of equal decisions (comparator 8
+decided 1000000001 with pwl sources and 1000001110 with smooth ones). Without breakpoints ngspice
+crossed some phase edges in one or two steps of 0.4 to 0.6 ns, and the comparators' outcome depends
+on how finely those edges are stepped (doc/failures/cal_phase_sources_decisions.md). The timing of
+the phases was right, so the fault is numerical, but it changes the measured offsets and the sources
+are not kept. With clkgen some comparators alternate too at some draws (comparator 6 at tt seed 1),
+so the cal bench's codes depend on the step control even with clkgen. A later attempt could drive
+lat and p2 from pwl sources, whose breakpoints resolve the decision and the top-plate reset, and the
+other phases from smooth sources. That was not run.
+
+Other levers
+~~~~~~~~~~~~
+
+.. list-table:: Bench-level levers of the cal run
+   :header-rows: 1
+
+   * - Lever
+     - Measured
+     - Kept
+   * - end the run one cycle after the probe (2 tail cycles to 1)
+     - one cycle of 74 (1.4%). The probe's last decision is read 0.4 of a period after the last
+       firing, inside the first tail cycle, and nothing before the stop changes.
+     - yes
+   * - step limit 25 ns instead of 10 ns
+     - first 10 cycles at tt without mismatch, with the sources: 103.8 against 105.8 accepted points
+       a cycle and 6,780 against 6,770 Newton iterations
+     - no, no saving
+   * - one settling cycle instead of two, before reset release and after the search
+     - not run. It would save 2 cycles (2.7%), but it brings the search's first decisions 100 ns
+       closer to the supply ramp, while vtail needs about 0.4 us after the ramp
+       (doc/failures/tail_bias_start.md).
+     - no
+   * - shorter supply ramp and earlier first clock edge
+     - not run, for the same reason; at most one cycle
+     - no
+   * - fewer saved vectors
+     - not measured
+     - no change
+
+With clkgen and one tail cycle a cal run is 73 cycles at about 10 to 12 CPU seconds each on this
+machine under load, 12 to 15 CPU minutes, three to four times the budget of 4 minutes.

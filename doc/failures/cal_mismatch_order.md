@@ -14,6 +14,7 @@ seed drew a different mismatch sample for every comparator.
 
 ## Fix
 
-The cal buffer is placed after the quantizer, so the adder and the quantizer take the first draws
-after the bias cell. The old and new benches were compared with clkgen moved after the quantizer in
-the old one, which gives both the same draws.
+The new bench placed its cal buffer after the quantizer, so the adder and the quantizer took the
+first draws after the bias cell, and it was compared with the bench of commit 7b61c9d with clkgen
+moved after the quantizer, which gives both the same draws. The bench kept clkgen in the end
+(doc/failures/cal_phase_sources_decisions.md), so its draws are those of commit 7b61c9d.

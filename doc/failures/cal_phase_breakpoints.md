@@ -14,5 +14,7 @@ points that the switches and comparators need.
 
 ## Fix
 
-Each phase is a behavioural source whose edges are tanh steps with clkgen's delays and 10-90% times,
-and which sets no breakpoint. The same 10 cycles took 104 accepted points a cycle and 90 CPU seconds.
+Behavioural sources whose edges are tanh steps with clkgen's delays and 10-90% times set no
+breakpoint, and the same 10 cycles took 104 accepted points a cycle and 90 CPU seconds. They were not
+kept, because ngspice then stepped across some edges too coarsely for the comparators
+(doc/failures/cal_phase_sources_decisions.md).
