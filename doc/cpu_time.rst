@@ -832,9 +832,11 @@ crossed some phase edges in one or two steps of 0.4 to 0.6 ns, and the comparato
 on how finely those edges are stepped (doc/failures/cal_phase_sources_decisions.md). The timing of
 the phases was right, so the fault is numerical, but it changes the measured offsets and the sources
 are not kept. With clkgen some comparators alternate too at some draws (comparator 6 at tt seed 1),
-so the cal bench's codes depend on the step control even with clkgen. A later attempt could drive
-lat and p2 from pwl sources, whose breakpoints resolve the decision and the top-plate reset, and the
-other phases from smooth sources. That was not run.
+so the cal bench's codes depend on the step control even with clkgen. A short trial added breakpoints at
+the edges of lat and p2 only (two unconnected pulse sources with the same edges) to the smooth
+sources. In the first 10 cycles at tt, seeds 1 and 2, it gave runs of equal decisions, but many of
+the opposite sign to clkgen's and not following the search's first trim step, at 133 accepted points
+a cycle, about as many as with clkgen. That route is therefore not settled either.
 
 Other levers
 ~~~~~~~~~~~~
