@@ -824,14 +824,14 @@ whose probe places a trip point within 3 mV, so single offsets move in steps of 
 
 The sources cut the CPU a cycle by about 38% at tt and 45% at ss, and would have brought a cal run to
 about 8 CPU minutes and 30 runs to about 240, against about 400 with clkgen. They changed the codes,
-and the cause was found in the comparators' decisions. In the first cycles after power-up, where the
+and the difference was traced to the comparators' decisions. In the first cycles after power-up, where the
 inputs and trims are static, many comparators alternated between 0 and 1 from cycle to cycle with the
 smooth sources, where the pwl sources at the same draws gave runs of equal decisions (comparator 8
 decided 1000000001 with pwl sources and 1000001110 with smooth ones). Without breakpoints ngspice
 crossed some phase edges in one or two steps of 0.4 to 0.6 ns, and the comparators' outcome depends
 on how finely those edges are stepped (doc/failures/cal_phase_sources_decisions.md). The timing of
-the phases was right, so the fault is numerical, but it changes the measured offsets and the sources
-are not kept. With clkgen some comparators alternate too at some draws (comparator 6 at tt seed 1),
+the phases agreed with clkgen's, so the difference lies in how the edges are integrated, but it
+changes the measured offsets and the sources are not kept. With clkgen some comparators alternate too at some draws (comparator 6 at tt seed 1),
 so the cal bench's codes depend on the step control even with clkgen. A short trial added breakpoints at
 the edges of lat and p2 only (two unconnected pulse sources with the same edges) to the smooth
 sources. In the first 10 cycles at tt, seeds 1 and 2, it gave runs of equal decisions, but many of
@@ -868,4 +868,6 @@ Other levers
      - no change
 
 With clkgen and one tail cycle a cal run is 73 cycles at about 10 to 12 CPU seconds each on this
-machine under load, 12 to 15 CPU minutes, three to four times the budget of 4 minutes.
+machine under load, 12 to 15 CPU minutes, three to four times the budget of 4 minutes. No whole
+run was made with one tail cycle; the unit tests run the measurement on a synthetic record of that
+length.
