@@ -446,12 +446,12 @@ minutes.
 Clock phases from bench sources
 -------------------------------
 
-The cal bench does not test clkgen, which the modulator bench simulates whole, so its phases could
-come from bench sources. A version of the bench was built and run that way, and it is not kept: with
-the same mismatch sample it changed the comparators' decisions (below). The bench still simulates
-clkgen. The runs below set out what was measured, for a later attempt.
+The cal bench does not test clkgen, which the modulator bench simulates whole, so its phases come
+from bench sources. A first version changed the comparators' decisions at the same mismatch sample
+(below), and the cause was the simulator's step across the decisions, with clkgen as with the
+sources. The bench keeps the sources together with the decision breakpoints of the next section.
 
-In that version every phase with a load in the cal bench (p1, p2, p2b, p2d, p2db, pa, pab and lat)
+Every phase with a load in the cal bench (p1, p2, p2b, p2d, p2db, pa, pab and lat)
 was a behavioural source with tanh edges, driving through 200 ohm into clkgen's 40 fF wire estimate
 and the real switches. The resistor lies between the on-resistance of the nfet (140 ohm) and of the
 pfet (300 ohm) of clkgen's output inverters at tt. Each edge had the delay from its clock edge and
@@ -831,12 +831,11 @@ decided 1000000001 with pwl sources and 1000001110 with smooth ones). Without br
 crossed some phase edges in one or two steps of 0.4 to 0.6 ns, and the comparators' outcome depends
 on how finely those edges are stepped (doc/failures/cal_phase_sources_decisions.md). The timing of
 the phases agreed with clkgen's, so the difference lies in how the edges are integrated, but it
-changes the measured offsets and the sources are not kept. With clkgen some comparators alternate too at some draws (comparator 6 at tt seed 1),
-so the cal bench's codes depend on the step control even with clkgen. A short trial added breakpoints at
-the edges of lat and p2 only (two unconnected pulse sources with the same edges) to the smooth
-sources. In the first 10 cycles at tt, seeds 1 and 2, it gave runs of equal decisions, but many of
-the opposite sign to clkgen's and not following the search's first trim step, at 133 accepted points
-a cycle, about as many as with clkgen. That route is therefore not settled either.
+changes the measured offsets. With clkgen some comparators alternate too at some draws (comparator 6
+at tt seed 1), so the cal bench's codes depended on the step control with clkgen as well. A short
+trial added breakpoints at the edges of lat and p2 only to the smooth sources and gave steady
+decisions, many of the opposite sign to clkgen's, at 133 accepted points a cycle. The next section
+resolves this.
 
 Other levers
 ~~~~~~~~~~~~
@@ -871,3 +870,63 @@ With clkgen and one tail cycle a cal run is 73 cycles at about 10 to 12 CPU seco
 machine under load, 12 to 15 CPU minutes, three to four times the budget of 4 minutes. No whole
 run was made with one tail cycle; the unit tests run the measurement on a synthetic record of that
 length.
+
+Decision breakpoints
+--------------------
+
+ngspice's truncation-error control crossed the StrongARM decisions of the array in four or five
+points of about 150 ps, and the comparator that won followed the step
+(doc/failures/array_decision_time_step.md). The first 27 cycles of the cal deck at tt, seed 1,
+with clkgen and the taps on VCM under CAL, were rerun with tighter control. Each run was ngspice
+alone on a deck cut at 2.75 us, with the other simulations of the day beside it, and the codes are
+those at the end of the search.
+
+.. list-table:: First 27 cycles of the cal deck at tt, seed 1
+   :header-rows: 1
+
+   * - Step control
+     - Accepted points a cycle (search)
+     - CPU
+     - Codes
+   * - bench (xtrtol 7, reltol 1e-3)
+     - 133
+     - 279 s
+     - reference of the bench as it was
+   * - trtol 1
+     - 400
+     - 645 s
+     - 7 of 15 differ from the bench
+   * - reltol 1e-4
+     - 461
+     - 771 s
+     - equal to trtol 1
+   * - breakpoints every 0.1 ns, 0.9 to 2.7 ns after the clock edge
+     - 206
+     - 328 s
+     - equal to trtol 1
+   * - breakpoints every 0.1 ns, 1.0 to 3.0 ns
+     - not counted
+     - 321 s
+     - equal to trtol 1
+   * - breakpoints every 0.2 ns, 1.0 to 3.0 ns
+     - not counted
+     - 292 s
+     - equal to trtol 1
+
+The benches take the last form, from 1.0 to 3.2 ns after each falling clock edge, which covers
+clkgen's latch edge at every corner (1.4 to 2.2 ns) and the decision after it
+(conversion.decision_breakpoints). In the cal bench with phases from bench sources the same window
+gave the same decisions as trtol 1 in every search cycle of the first 27 cycles, at 171 s against
+287 s. A whole run with the sources and the breakpoints took 6.9 CPU seconds a cycle at tt, 73
+cycles in 506 to 510 s, against about 800 s for the bench of the previous section with clkgen.
+
+In the modulator the same window cost more, because its quiet parts are long: the 20-cycle profile
+at ss took 15.9 s a cycle with breakpoints every 0.2 ns (196 accepted points a cycle) and 21.4 s
+with every 0.1 ns (278 points), against 13.8 s without. The modulator's rows are means over 128
+cycles of a loop that shapes a wrong decision like any other quantizer error, and they do not read
+the trim codes, so the modulator bench runs without the breakpoints and its decisions near balance
+are not resolved. The comparator offsets come from the cal bench only.
+
+The trim bank with one inverter a bit (150 MOS fewer in the quantizer) took the 20-cycle profile at
+ss from 14.21 s to 13.79 s a cycle (938 and 946 Newton iterations a cycle), within the spread of the
+machine.

@@ -161,11 +161,13 @@ loaded by fourteen more banks), on the schematic, run on 2026-12-20 on commit 69
      - -0.65
      - 0.29
 
-The reach holds at every crossing. The largest step misses the specification's 2 mV at ff_highrc
-85 C (2.152 mV), as it does at the locked ss corner, so that crossing is listed in signoff/pending
-with the trim_step row rather than kept as a row of its own. The search ends within half a step
-plus 0.03 mV everywhere.
+The reach held at every crossing, and the largest step missed the specification's 2 mV at
+ff_highrc 85 C (2.152 mV). The trim bench of trim_step attempt 3 (switches by weight, trip points
+from settled windows, trtol 7) was run at all six points the same way: the largest step is 1.947 to
+1.981 mV (1.981 mV at ff_highrc 85 C), the reach 30.07 to 30.62 mV and the smallest step at least
+1.935 mV (ss_lowrc -40 C), so every crossing now meets both trim rows and none is kept as a row.
+The 2.152 mV came from the deck's loose truncation tolerance (doc/failures/trim_latch_truncation.md).
 
-Not run at the crossings: the cal bench (the array through the adder, about 14 CPU minutes a seed)
-and the modulator bench (about 40 CPU minutes a run). clkgen has no bench of its own, and its phases
+Not run at the crossings: the cal bench (the array through the adder, about 9 CPU minutes a seed)
+and the modulator bench (about 45 CPU minutes a run). clkgen has no bench of its own, and its phases
 were checked at the crossings only through the benches above.

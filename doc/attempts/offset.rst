@@ -47,3 +47,63 @@ at +154 mV, while the centre comparator ended within 1.1 mV. The array therefore
 about the same margin as attempt 1, for a reason that the single comparator on the trim bench does
 not show. The records of these runs are the bench's offsets.txt files. The figures of the CI run
 are in the README's results table.
+
+Attempt 3
+---------
+
+Cause: the cal bench of attempt 2 was rerun at tt with gp and gn of every comparator and the
+internal nodes of comparator 7 saved. Two faults were found, one in the circuit and one in the
+simulation, and the comparator itself was not among them.
+
+- Under CAL the taps reached VCM only through the string, and the thirty threshold nodes (about
+  45 pF) were still at a common mode of 0.22 to 0.86 V during the search, against 0.90 V on the
+  signal pair (doc/failures/threshold_common_mode.md).
+- With that fixed, comparator 7 of seed 1 still decided 0 with its preamplifier output 53.6 mV and
+  74.3 mV positive at the latch edge, and 1 with 31.6 mV. ngspice stepped across the whole
+  StrongARM decision in four or five points of about 150 ps, and the outcome followed the step
+  (doc/failures/array_decision_time_step.md). The first 27 cycles of the same deck gave the same
+  fifteen codes at trtol 1, at reltol 1e-4 and with breakpoints every 0.1 or 0.2 ns across the
+  decision window, and seven of them differed from the codes of the bench as it was.
+
+Design: the ladder holds each tap on VCM through an nfet_01v8_lvt of W = 4 um while CAL is high.
+The comparator is that of trim_step attempt 3 (switches by weight, one inverter a bit).
+
+Bench: breakpoints every 0.2 ns from 1.0 to 3.2 ns after each falling clock edge, phases from bench
+sources with clkgen's measured edges (see the CPU time reference), and the probe taken from the
+centre comparator outwards, because the outer threshold nodes follow their taps back from VCM
+within about five cycles after CAL falls and the first probe decision of comparator 0 came three
+cycles after it.
+
+Runs: ``signoff sim signoff/gemsig.toml cal --corner tt --samples 2 -j 2``, seeds 1 and 2, on the
+way to this design. The offsets are offsets.txt of each run. The probe places a trip point within
+3 mV, so a comparator listed at about 0 lies within 3 mV and one at about 6 mV between 3 and 9 mV.
+
+.. list-table:: Worst offset after trim at tt, mV
+   :header-rows: 1
+
+   * - Bench and circuit
+     - seed 1
+     - seed 2
+     - comparators within 3 mV
+   * - attempt 2 (CI run of commit 7b61c9d)
+     - beyond 21 mV (comparator 0), 11 others about 12 mV
+     - 12.1
+     - 0 and 6 of 15
+   * - taps on VCM under CAL, bench step control
+     - 12.4
+     - 12.4
+     - 2 and 11 of 15
+   * - the same at trtol 1 (2.3 times the CPU)
+     - 6.6 (comparator 0), 5.6 (comparator 14)
+     - 6.4 (comparator 0)
+     - 13 and 14 of 15
+   * - bench phases and decision breakpoints, probe from comparator 0 upwards
+     - 2.6 (comparator 0)
+     - 6.4 (comparator 0)
+     - 15 and 14 of 15
+
+In every accurate run the misses are comparator 0, which the probe took first, three cycles after
+CAL fell, and once comparator 14. The probe now takes comparator 0 last. The bench phases draw a
+different mismatch sample from the bench with clkgen (doc/failures/cal_mismatch_order.md), so the
+codes of the last row do not compare one to one with the others. The figures over 10 seeds at every
+corner are those of the CI run of the commit that adds this record, in the README's results table.

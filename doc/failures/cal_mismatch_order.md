@@ -16,5 +16,6 @@ seed drew a different mismatch sample for every comparator.
 
 The new bench placed its cal buffer after the quantizer, so the adder and the quantizer took the
 first draws after the bias cell, and it was compared with the bench of commit 7b61c9d with clkgen
-moved after the quantizer, which gives both the same draws. The bench kept clkgen in the end
-(doc/failures/cal_phase_sources_decisions.md), so its draws are those of commit 7b61c9d.
+moved after the quantizer, which gives both the same draws. The ladder's taps on VCM under CAL
+(doc/failures/threshold_common_mode.md) added 15 devices ahead of the comparators in the same
+change, so the seeds of the bench as kept draw other samples than those of commit 7b61c9d.

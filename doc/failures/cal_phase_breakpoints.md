@@ -15,6 +15,6 @@ points that the switches and comparators need.
 ## Fix
 
 Behavioural sources whose edges are tanh steps with clkgen's delays and 10-90% times set no
-breakpoint, and the same 10 cycles took 104 accepted points a cycle and 90 CPU seconds. They were not
-kept, because ngspice then stepped across some edges too coarsely for the comparators
+breakpoint, and the same 10 cycles took 104 accepted points a cycle and 90 CPU seconds. They are the
+bench's phases, with breakpoints only across the comparators' decision window
 (doc/failures/cal_phase_sources_decisions.md).

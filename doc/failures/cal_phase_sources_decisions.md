@@ -19,5 +19,8 @@ phase timing itself agreed with clkgen's within 60 ps.
 
 ## Fix
 
-None kept. The cal bench keeps clkgen. pwl sources resolve the edges but cost 237 accepted points a
-cycle against 133 with clkgen (doc/failures/cal_phase_breakpoints.md).
+The alternation came from the comparators, not from the phases: the array's decisions were stepped
+over at every phase drive, clkgen included (doc/failures/array_decision_time_step.md). With
+breakpoints every 0.2 ns across the decision window the bench with sources and the same deck at
+trtol 1 gave the same decisions in every search cycle of the first 27 cycles at tt, seed 1, and the
+sources were kept. A run then costs about 6.2 CPU seconds a cycle against about 10.1 with clkgen.
