@@ -930,3 +930,44 @@ are not resolved. The comparator offsets come from the cal bench only.
 The trim bank with one inverter a bit (150 MOS fewer in the quantizer) took the 20-cycle profile at
 ss from 14.21 s to 13.79 s a cycle (938 and 946 Newton iterations a cycle), within the spread of the
 machine.
+
+CI record of this revision
+--------------------------
+
+``bash .ci/run`` on a fresh clone of commit e17ccc3 with an empty HOME and the shared folder beside
+it took 5,427 s (90.5 minutes) on this machine's 8 cores and ended SIGNOFF OPEN for gemsig and
+SIGNOFF PASS for integ1. The first cut's CI run of commit 7b61c9d, with clkgen in the cal bench and
+two inverters a trim bit, took 6,395 s in CI.
+
+.. list-table:: Parts of the fresh-clone run of commit e17ccc3
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - Each
+     - Wall time in the run
+   * - build, unit tests and logic tests
+     -
+     -
+     - about 2 minutes
+   * - cal, 10 seeds at 3 corners, 9 at a time
+     - 30
+     - 10.5 CPU minutes of ngspice analysis on average
+     - about 34 minutes
+   * - trim, 9 points
+     - 9
+     - about 3 minutes
+     - inside the cal part
+   * - modulator, 3 inputs at 3 corners, all at once
+     - 9
+     - about 45 minutes
+     - about 52 minutes
+   * - ota, settle and the planted fault, then integ1's configuration beside
+     - 36
+     - about 1 minute
+     - about 3 minutes after the modulator
+
+The run used about 700 CPU minutes. The modulator runs set its length: nine runs of about 45 CPU
+minutes on eight cores. Against the budget of 45 minutes on 8 cores, a modulator run must come to
+about 20 CPU minutes and a cal run to about 4, as the plan's budgets say. The cal runs cost 10.5
+CPU minutes each with nine simulations on eight cores, against 8.5 when fewer ran beside them.

@@ -105,5 +105,33 @@ way to this design. The offsets are offsets.txt of each run. The probe places a 
 In every accurate run the misses are comparator 0, which the probe took first, three cycles after
 CAL fell, and once comparator 14. The probe now takes comparator 0 last. The bench phases draw a
 different mismatch sample from the bench with clkgen (doc/failures/cal_mismatch_order.md), so the
-codes of the last row do not compare one to one with the others. The figures over 10 seeds at every
-corner are those of the CI run of the commit that adds this record, in the README's results table.
+codes of the last row do not compare one to one with the others.
+
+Result: the cal bench in a fresh-clone ``bash .ci/run`` of commit e17ccc3, 10 seeds at each corner.
+
+.. list-table:: Worst offset after trim of each seed, mV, and comparators within the probe's 3 mV
+   :header-rows: 1
+
+   * - Corner
+     - Worst offset, seeds 1 to 10
+     - Comparators within 3 mV, seeds 1 to 10
+   * - tt
+     - 0.13, 6.09, 0.17, 0.17, 0.21, 0.22, 0.19, 0.24, 6.31, 0.24
+     - 15, 14, 15, 15, 15, 15, 15, 15, 13, 15
+   * - ss
+     - 9.53, 7.59, 6.36, 5.97, 5.79, 5.82, 5.38, 7.64, 4.25, 7.37
+     - 8, 7, 9, 10, 10, 11, 8, 8, 8, 6
+   * - ff
+     - 0.04, 6.02, 0.06, 0.08, 0.08, 0.09, 0.08, 0.17, 5.93, 0.15
+     - 15, 14, 15, 15, 15, 15, 15, 15, 14, 15
+
+At tt and ff, 8 of 10 seeds hold every comparator within 3 mV, and seeds 2 and 9 each have one or
+two comparators between 3 and 9 mV. The probe reports such a comparator at about 6 mV, the middle of
+its interval, so these runs do not tell whether it meets the 4 mV limit. At ss every seed keeps 4 to
+9 comparators between 3 and 10 mV, with either sign and at inner and outer thresholds alike, so
+the error at ss is not a gain ratio. Two causes were ruled out on seed 1 at ss: a breakpoint window
+extended to 5 ns after the clock edge gave 9.49 mV against 9.53 mV, and every change of a comparator's
+output latch in that run came within 1.74 ns of the latch edge during the search (1.60 ns in
+conversion), well before p2 rises 2.7 ns after it. The row stays unmet. The next steps are a probe whose levels
+resolve the limit itself (a decision at 0 and at plus or minus 4 mV before the finer ones) and a
+search for the ss error on the internal nodes of one failing comparator.

@@ -37,19 +37,19 @@ The adder's bottom plates stay on u, x1 and x2 until p2 rises, so the comparator
 
 ## Quantizer
 
-Each comparator is a static differential-difference preamplifier (gain about 5 at tt) ahead of a StrongARM latch and a NAND output latch. The signal pair sits on the adder output and the threshold pair on two threshold nodes, both pairs nfet_01v8_lvt of 3 um by 3 um, cascoded, each with its own tail. The threshold nodes sample the comparator's tap pair in p2 and hold about 1.5 pF of 2 um MIM units. 31 of those units form the binary trim bank and one more the half-step unit. In p2 every bank unit sits at the trim midpoint, and in p1 it moves by V_t = 80 mV up or down according to its bit, on two rails that the ladder switches for all fifteen comparators. Code c therefore moves the threshold by (c - 15.5) steps of 4 C_u V_t / C_node, 1.965 mV by design.
+Each comparator is a static differential-difference preamplifier (gain about 5 at tt) ahead of a StrongARM latch and a NAND output latch. The signal pair sits on the adder output and the threshold pair on two threshold nodes, both pairs nfet_01v8_lvt of 3 um by 3 um, cascoded, each with its own tail. The threshold nodes sample the comparator's tap pair in p2 and hold about 1.5 pF of 2 um MIM units. 31 of those units form the binary trim bank and one more the half-step unit. In p2 every bank unit sits at the trim midpoint, and in p1 it moves by V_t = 80 mV up or down according to its bit, on two rails that the ladder switches for all fifteen comparators. Each bit drives its four bank switches from the bit and one local inverter, and the switches of bit k are 0.42 um times 2^k wide, so every bit returns to the midpoint within p2 at ss. Code c therefore moves the threshold by (c - 15.5) steps of 4 C_u V_t / C_node, 1.965 mV by design.
 
-The ladder cell holds the 90-unit res_high_po string with 150 fF of MIM on each tap, the 25-unit divider of the trim levels (0.39 mA from the references), the rail switches, and the preamplifiers' shared bias, mirrored from vbn. Under CAL the ends of the string go to VCM, so every threshold pair sits at VCM without a switch in the comparators.
+The ladder cell holds the 90-unit res_high_po string with 150 fF of MIM on each tap, the 25-unit divider of the trim levels (0.39 mA from the references), the rail switches, and the preamplifiers' shared bias, mirrored from vbn. Under CAL the ends of the string go to VCM and each tap is held on VCM by its own nfet_01v8_lvt, so every threshold pair reaches VCM within the first cycle of reset without a switch in the comparators. After CAL falls the outer threshold nodes follow their taps back within about five cycles.
 
 | Figure | Value | From |
 |---|---|---|
-| MOS devices | 79 a comparator, 22 in the ladder, 1,207 in the quantizer | schematic |
+| MOS devices | 69 a comparator, 37 in the ladder, 1,072 in the quantizer | schematic |
 | Preamplifier power | 15 x 2 x 9.7 uA plus 40 uA of shared bias, about 0.60 mW at tt | operating point |
-| Trim reach | 30.06 to 30.61 mV | trim bench, every corner, temperature and crossing |
-| Trim step | 1.951 to 2.075 mV (mean 1.944 to 1.963 mV) | trim bench |
+| Trim reach | 30.07 to 30.62 mV | trim bench, every corner, temperature and crossing (trim_step attempt 3) |
+| Trim step | 1.935 to 1.981 mV | trim bench, the same points |
 | Decision time at ss -40 C | 1.35 ns for inputs at least 0.1 mV from the trip point, 2.38 ns worst | trim bench |
 
-The residual offset after a trim was budgeted at 3.15 mV at the outermost threshold. The trim bench gives the terms below for one comparator alone. The cal bench, which drives the whole array through the adder, measures much more (next section), so the budget does not yet describe the array.
+The residual offset after a trim was budgeted at 3.15 mV at the outermost threshold. The trim bench gives the terms below for one comparator alone. The cal bench drives the whole array through the adder (next section), and its figures over 10 seeds at every corner are in the results table.
 
 | Term | Budget | Measured | From |
 |---|---|---|---|
@@ -64,7 +64,7 @@ While rst_n is low, CAL is high and every trim code is 10000. CAL shorts both ad
 
 ## Offset measurement
 
-The cal bench drives the quantizer through the real adder cell, with u from a bench source through 50 ohm and x1 and x2 held at VCM through 500 ohm. A bench instrument (benches/cal_probe.sv) releases gemsig_ctrl's reset, lets the search run, steps u once to measure the adder's gain in that run, and then bisects the trip point of each comparator at its own threshold with four decisions, on levels of 3 mV at odd half steps around the threshold (a reach of 22.5 mV). The trip point is read at the adder output and the threshold from the tap pair, so the offset is at the quantizer input. The untrimmed offset is not probed. It is taken back from the trimmed offset and the code that the search chose, at the design step.
+The cal bench drives the quantizer through the real adder cell, with u from a bench source through 50 ohm and x1 and x2 held at VCM through 500 ohm. A bench instrument (benches/cal_probe.sv) releases gemsig_ctrl's reset, lets the search run, steps u once to measure the adder's gain in that run, and then bisects the trip point of each comparator at its own threshold with three decisions, on levels of 6 mV at odd half steps around the threshold (a reach of 21 mV, a trip point known within 3 mV). It takes the comparators from the centre outwards, so the outer threshold nodes have settled after CAL. The trip point is read at the adder output and the threshold from the tap pair, so the offset is at the quantizer input. The untrimmed offset is not probed. It is taken back from the trimmed offset and the code that the search chose, at the design step. clkgen is not simulated in this bench. Its phases come from bench sources with the edge times and rates that clkgen gives at each corner, and the time step is held under 0.2 ns while the comparators decide, because the simulator's own step control decided near-balanced comparators by its step (doc/failures/array_decision_time_step.md).
 
 ## Results
 
