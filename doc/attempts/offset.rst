@@ -132,6 +132,13 @@ its interval, so these runs do not tell whether it meets the 4 mV limit. At ss e
 the error at ss is not a gain ratio. Two causes were ruled out on seed 1 at ss: a breakpoint window
 extended to 5 ns after the clock edge gave 9.49 mV against 9.53 mV, and every change of a comparator's
 output latch in that run came within 1.74 ns of the latch edge during the search (1.60 ns in
-conversion), well before p2 rises 2.7 ns after it. The row stays unmet. The next steps are a probe whose levels
-resolve the limit itself (a decision at 0 and at plus or minus 4 mV before the finer ones) and a
-search for the ss error on the internal nodes of one failing comparator.
+conversion), well before p2 rises 2.7 ns after it. The same deck rerun with the nodes of comparator 12 (9.5 mV) saved showed the cause: under
+CAL the adder output of ss seed 1 still carried a differential of 4.3, 7.9 and 5.1 mV at the
+decisions of the search's first bit (0.8 to 1.0 us), which fell under 0.1 mV only at 1.5 us. At tt
+and ff it was under 0.25 mV from 0.8 us on. The comparators near balance took their most
+significant bit from that input, and the later bits cannot undo it. The differential rose again
+after 0.7 us, when the preamplifiers' bias starts, and the adder's CAL short (an nfet_01v8_lvt of
+1 um and a pfet_01v8 of 2 um on each output) is weak at ss -40 C. The row stays unmet after this
+third attempt. A stronger CAL short or a later start of the search, and a probe whose levels
+resolve the limit itself (a decision at 0 and at plus or minus 4 mV before the finer ones), are
+the next steps.
