@@ -16,4 +16,6 @@ value, 1.2 mV at the second and 0.2 mV at the third.
 
 The probe (benches/cal_probe.sv) takes the comparators from the centre outwards (7, 8, 6, 9 and so
 on to 0), so the outer ones are probed 39 cycles or more after CAL falls. tests/logic/cal_probe_tb.sv
-checks the order. In the CI run of commit e17ccc3 comparator 0 was no longer the only miss at tt.
+checks the order. In the CI run of commit e17ccc3, 8 of 10 seeds at tt held every comparator within
+3 mV, and comparator 0 still missed in seed 2 (6.09 mV), so the order removed the bench's share of
+that error but not all of it.
