@@ -165,7 +165,11 @@ The reach held at every crossing, and the largest step missed the specification'
 ff_highrc 85 C (2.152 mV). The trim bench of trim_step attempt 3 (switches by weight, trip points
 from settled windows, trtol 7) was run at all six points the same way: the largest step is 1.947 to
 1.981 mV (1.981 mV at ff_highrc 85 C), the reach 30.07 to 30.62 mV and the smallest step at least
-1.935 mV (ss_lowrc -40 C), so every crossing now meets both trim rows and none is kept as a row.
+1.935 mV (ss_lowrc -40 C), so every crossing met both trim rows and none is kept as a row. Those runs were made before the
+ladder gained its taps-on-VCM switches; with them the CI run of commit e17ccc3 gave a largest step
+of 1.982 mV at ss 85 C against 1.972 mV in the same deck without them, so the crossings were not
+rerun on the final circuit and ff_highrc 85 C may now lie within a few hundredths of a millivolt
+of the limit.
 The 2.152 mV came from the deck's loose truncation tolerance (doc/failures/trim_latch_truncation.md).
 
 Not run at the crossings: the cal bench (the array through the adder, about 9 CPU minutes a seed)
