@@ -31,10 +31,11 @@ HOLD_WINDOW = (35e-9, 45e-9)
 INPUT_RESISTANCE = 50
 INTEGRATOR_RESISTANCE = 500
 
-# probe: 3-bit bisection at each comparator's own threshold after the trim, levels at
-# odd half steps of 6 mV, so its reach is 21 mV and a trip point is known within 3 mV
+# probe: 3-bit bisection at each comparator's own threshold after the trim, levels at whole
+# steps of 4 mV (first at the threshold itself), so its reach is 12 mV and a trip point is
+# known within 2 mV; the offset limit of 4 mV is a boundary between two of its bins
 PROBE_BITS = 3
-PROBE_STEP = 6e-3
+PROBE_STEP = 4e-3
 SETTLE_CYCLES = 2
 SYNC_CYCLES = 2
 SEARCH_CYCLES = 20
@@ -247,7 +248,7 @@ def deck(header, netlist, root, vdd, plan, sources):
     bit = lambda name, one: "v(%s) / %g" % (name, vdd) if one else "(1 - v(%s) / %g)" % (name, vdd)
     chosen = " + ".join("%s * v(threshold%d)" % (" * ".join(bit(name, (k >> n) & 1) for n, name in enumerate(index)), k)
                         for k in range(COMPARATORS))
-    middle = (1 << (PROBE_BITS - 1)) - 0.5
+    middle = 1 << (PROBE_BITS - 1)
     offered = "v(probe_active) / {vdd} * (v(centre) + {step} * (({code}) / {vdd} - {middle}))".format(
         vdd=vdd, step=PROBE_STEP, code=level(code), middle=middle)
     filters = "\n".join(

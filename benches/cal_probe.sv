@@ -3,7 +3,7 @@
 // Bench instrument of the cal bench, not part of the design. It releases the
 // reset of gemsig_ctrl, waits for the search to end, then bisects the trip
 // point of each comparator in turn at that comparator's own threshold. The
-// bench offers the quantizer an input of (code - 2^(Bits-1) + 1/2) steps from
+// bench offers the quantizer an input of (code - 2^(Bits-1)) steps from
 // the threshold; the probe reads the decision on the next clock edge and
 // clears the bit under test when it is 1. The comparators are taken from the
 // centre outwards, because the outer threshold nodes need about five cycles

@@ -87,11 +87,11 @@ def test_adder_gain_garbled(thresholds):
 # instrument does.
 GAIN = 0.2213
 THRESHOLDS_MV = (np.arange(15) - 7) * 125.0 * GAIN
-TRIMMED_MV = np.array([2.0, -5.5, 4.5, -1.5, 6.5, -3.0, 1.0, 13.0, -4.5, 3.5, -9.0, 5.5, -1.0, 2.5, -7.0])
+TRIMMED_MV = np.array([2.0, -5.5, 4.5, -1.5, 6.5, -3.0, 1.0, 11.0, -4.5, 3.5, -9.0, 5.5, -1.0, 2.5, -7.0])
 # half a probe step, plus round-off
 RESOLUTION_MV = 500 * cal.PROBE_STEP + 0.01
 MIDDLE = 1 << (cal.PROBE_BITS - 1)
-REACH_MV = 1e3 * cal.PROBE_STEP * (MIDDLE - 0.5)
+REACH_MV = 1e3 * cal.PROBE_STEP * (MIDDLE - 1)
 
 CODES = [16, 24, 11, 15, 19, 5, 21, 15, 9, 16, 29, 13, 12, 17, 8]
 FIRE = 52e-9
@@ -129,7 +129,7 @@ def write_record(folder, plan, trimmed_mv=TRIMMED_MV, stop=None, cal_cycles=22,
             else:
                 code = (code & ~probe if decision else code) | (probe >> 1)
                 probe >>= 1
-            differential[cycle] = 1e-3 * THRESHOLDS_MV[comparator] + (code - MIDDLE + 0.5) * cal.PROBE_STEP
+            differential[cycle] = 1e-3 * THRESHOLDS_MV[comparator] + (code - MIDDLE) * cal.PROBE_STEP
             active[cycle] = VDD
             if cal_high_in_probe:
                 mode[cycle] = VDD
@@ -194,7 +194,7 @@ def test_measure_known_offsets(record, plan):
     assert details["code"] == CODES
     assert details["gain"] == pytest.approx(GAIN, rel=1e-6)
     assert details["cal_cycles"] == 22
-    assert figures["offset_mv"] == pytest.approx(13.0, abs=RESOLUTION_MV)
+    assert figures["offset_mv"] == pytest.approx(11.0, abs=RESOLUTION_MV)
     # comparator 10 ends at code 29, 13.5 steps up, so it started 35.5 mV low
     assert figures["offset_untrimmed_mv"] == pytest.approx(abs(-9.0 - 1.965 * 13.5), abs=RESOLUTION_MV)
     assert figures["offset_input_mv"] == pytest.approx(figures["offset_mv"] / details["gain"], rel=1e-9)
@@ -204,15 +204,25 @@ def test_measure_known_offsets(record, plan):
 def test_measure_sign(tmp_path, plan):
     write_record(str(tmp_path), plan, trimmed_mv=-TRIMMED_MV)
     _, details = cal.measure(str(tmp_path), VDD, plan)
-    assert details["trimmed_mv"][7] == pytest.approx(-13.0, abs=RESOLUTION_MV)
+    assert details["trimmed_mv"][7] == pytest.approx(-11.0, abs=RESOLUTION_MV)
     assert details["trimmed_mv"][4] == pytest.approx(-6.5, abs=RESOLUTION_MV)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_measure_limit_is_a_bin_boundary(tmp_path, plan, sign):
+    trimmed = np.zeros(15)
+    trimmed[3], trimmed[11] = sign * 3.9, sign * 4.1
+    write_record(str(tmp_path), plan, trimmed_mv=trimmed)
+    _, details = cal.measure(str(tmp_path), VDD, plan)
+    assert abs(details["trimmed_mv"][3]) < 4.0 < abs(details["trimmed_mv"][11])
+    assert np.sign(details["trimmed_mv"][[3, 11]]).tolist() == [sign, sign]
 
 
 def test_measure_worst_in_either_order(tmp_path, plan):
     write_record(str(tmp_path), plan, trimmed_mv=-TRIMMED_MV[::-1])
     figures, details = cal.measure(str(tmp_path), VDD, plan)
     assert details["trimmed_mv"] == pytest.approx(-TRIMMED_MV[::-1], abs=RESOLUTION_MV)
-    assert figures["offset_mv"] == pytest.approx(13.0, abs=RESOLUTION_MV)
+    assert figures["offset_mv"] == pytest.approx(11.0, abs=RESOLUTION_MV)
 
 
 @pytest.mark.parametrize("codes, trimmed, worst", [([31, 0], [0.0, 0.0], 1.965 * 15.5),
