@@ -971,3 +971,93 @@ The run used about 700 CPU minutes. The modulator runs set its length: nine runs
 minutes on eight cores. Against the budget of 45 minutes on 8 cores, a modulator run must come to
 about 20 CPU minutes and a cal run to about 4, as the plan's budgets say. The cal runs cost 10.5
 CPU minutes each with nine simulations on eight cores, against 8.5 when fewer ran beside them.
+
+Levers measured on commit 30a5034
+---------------------------------
+
+Three more levers were measured on short runs of both benches, each deck cut from the bench's own
+deck and run by hand beside one to six other simulations. Runs compared in one row ran at the same
+time, so they saw the same load. The cal deck is the 12-cycle profile at tt without mismatch
+(``signoff sim signoff/gemsig.toml cal --corner tt --at cycles=12 --samples 0``), the modulator deck
+the 20-cycle profile at ss (``make profile CORNER=ss VIN=0.25``).
+
+.. list-table:: Levers on the profile decks, CPU of ngspice's analysis
+   :header-rows: 1
+
+   * - Lever
+     - cal, 12 cycles at tt
+     - modulator, 20 cycles at ss
+     - Kept
+   * - none (reference)
+     - 67.3 s, 8,003 iterations, 2,148 points
+     - 266.5 s, 19,848 iterations, 3,952 points
+     -
+   * - ``bypass=1``
+     - 53.9 s (-20%), 8,255 iterations
+     - 228.8 s against 239.8 s (-5%), not run together
+     - no, it moves the probed offsets (below)
+   * - trim bit complements from ideal sources instead of the 150 inverters in the comparators
+     - 58.7 s (-9% to -13%), 8,002 iterations
+     - 256.7 s (-4%), 20,369 iterations
+     - no, too little for 75 more trim lines
+   * - the same and the DAC units gated by two NOR2 on p2db (12 MOS of logic a unit instead of 20)
+     - not in this bench
+     - 250.7 s (-6%), 20,248 iterations
+     - no, too little for a redraw of integ1
+   * - no decision breakpoints
+     - 59.2 s (-12%), 7,274 iterations, 1,596 points
+     - not in this bench
+     - no, the decisions need them
+
+The complement and NOR2 rows were measured on netlists edited for the purpose, without a check of
+their function, and stand only for the cost of those devices. In the modulator, removing 150 and 278 MOS of logic
+that only switches (8% and 15% of its devices) cut the load time an iteration by 6% and 8%, while the
+iterations rose by 2 to 3%, so the runs were 4% and 6% shorter.
+
+With ``bypass=1`` ngspice skips the evaluation of a device whose terminal voltages moved by less
+than its tolerances since the last iteration. Whole cal runs at tt, seeds 1 and 2, kept every trim
+code and every probed bin, but the probed offsets moved by up to 0.35 mV. A rerun of seed 2 with
+``reltol=1e-4`` and no bypass (952 s) gave the same codes as the bench and the same probed offsets
+within 0.01 mV, so the bench's own tolerances are sound and the bypass error is real.
+
+.. list-table:: Probed offsets after trim at tt, seed 2, in mV
+   :header-rows: 1
+
+   * - Run
+     - Comparator 0
+     - Comparator 4
+     - Comparator 8
+     - Comparator 14
+   * - bench (CI run of commit bbd44c0)
+     - 6.094
+     - 0.019
+     - -0.100
+     - -0.181
+   * - ``reltol=1e-4``
+     - 6.101
+     - 0.024
+     - -0.101
+     - -0.184
+   * - ``bypass=1``
+     - 6.434
+     - 0.272
+     - -0.362
+     - -0.493
+
+Floor of the present circuit
+----------------------------
+
+Both benches are CPU-bound in the evaluation of the kit's BSIM4 devices: 76% of the cal profile's
+analysis and 77% of the modulator's is matrix load, at about 5.5 us a device and iteration. A
+modulator run is 173 cycles of about 1,880 MOS at about 990 Newton iterations a cycle, and a cal
+run 73 cycles of about 1,120 MOS at about 670 (the first 12 cycles). The cycles are set by the rows (power-up, the
+calibration, 16 cycles of settling and 128 of averaging; the search and three probe decisions for
+each of fifteen comparators), so the budget of 20 and 4 CPU minutes asks for half the devices or
+half the iterations a cycle. Of the quantizer's 1,072 MOS, 450 are the trim banks (300 switches on
+static gates whose rails move every phase, 150 inverters), and most of the rest are the
+preamplifiers, StrongARMs and output latches that the plan sets. The device levers above would remove about a
+tenth of the cal run and 6% of the modulator run, and bypass, which is not accurate enough, a fifth
+and a twentieth. A CI run within 45 minutes therefore
+needs a quantizer with far fewer devices, for example a trim bank on one threshold node with half
+the switches, and is not within reach of bench options or logic changes
+(doc/attempts/cpu_budget.rst).

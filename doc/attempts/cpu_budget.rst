@@ -1,0 +1,75 @@
+Attempts on the CI time
+=======================
+
+CI must pass on a fresh clone within 45 minutes on 8 cores, which asks for a modulator run of at
+most 20 CPU minutes and a cal run of at most 4. A row is never dropped, sampled less or moved out
+of CI to save time. The measurements behind each attempt are in doc/cpu_time.rst.
+
+Attempt 1
+---------
+
+Design: the modulator bench holds its time step under 10 ns and stops once its 128-cycle window is
+complete. Tighter and looser tolerances (xtrtol 10 and 14, gear, itl4, vntol and abstol, bypass)
+and a clkgen of 80 MOS were measured and not kept, because they changed the codes at tt or saved
+nothing beyond the spread of the machine.
+
+Run: the 20-cycle profile at ss and whole runs at tt, +0.25 FS.
+
+Result: a whole modulator run took 22% less CPU (about 34 instead of 43 minutes on this machine
+under load), and the profile at ss 7% fewer iterations a cycle.
+
+Attempt 2
+---------
+
+Design: the cal bench was rewritten for the rebuilt quantizer. It measures the adder's gain in the
+run and probes only after the trim, with three decisions a comparator, so a run is 74 cycles
+instead of 123. A picosiemens from every node to ground (rshunt) halved the Newton iterations of
+the first 0.45 us, which the floating threshold nodes and bank plates had taken to 12.7 a point.
+
+Run: the CI run of commit 7b61c9d.
+
+Result: 6,395 s in CI with clkgen still in the cal bench, a cal run of 10 to 12 CPU seconds a
+cycle, and the rebuilt comparator, the drawn integ1 and the new benches added to the run.
+
+Attempt 3
+---------
+
+Design: the cal bench takes its phases from bench sources with clkgen's measured edges at each
+corner (92 MOS fewer, 38% less CPU a cycle at tt and 45% at ss), holds its time step across the
+decisions (5% more, needed for correct decisions), and ends one cycle after the probe. The trim
+bank drives its switches from one inverter a bit, 150 MOS fewer in the quantizer.
+
+Run: a fresh-clone ``bash .ci/run`` of commit e17ccc3 on this machine, and the CI run of commit
+30a5034.
+
+Result: 5,427 s (90.5 minutes) on this machine and 4,939 s in CI, about 700 CPU minutes. A cal run
+took 6.9 CPU seconds a cycle alone and 10.5 CPU minutes in CI's load, a modulator run about 45 CPU
+minutes.
+
+Attempt 4
+---------
+
+Design: three more levers, measured on the profile decks of both benches: device bypass, the trim
+bits' complements from the controller instead of 150 inverters in the comparators, and the DAC
+units gated by NOR2 on p2db (128 MOS fewer).
+
+Run: the cal profile of 12 cycles at tt and the modulator profile of 20 cycles at ss, decks edited
+by hand, and whole cal runs at tt, seeds 1 and 2, with bypass, against a rerun of seed 2 at
+``reltol=1e-4``.
+
+Result: bypass saved 20% of the cal run and 5% of the modulator run but moved the probed offsets
+by up to 0.35 mV, where the tight rerun agreed with the bench within 0.01 mV, so it is not used. The
+complements saved 9 to 13% of the cal run and 4% of the modulator run, and with the NOR2 gating 6%,
+too little for 75 more trim lines and a redraw of integ1, so neither was built.
+
+Analysis
+--------
+
+The cycles of both runs are set by their rows, and about 77% of their CPU is the evaluation of the
+kit's devices at every Newton iteration. Halving a run therefore needs half the devices or half the
+iterations a cycle. No bench option tried keeps the decisions and saves more than a few percent,
+and the logic that only switches is a tenth of the modulator's devices. The trim banks are 450 of
+the quantizer's 1,072 MOS, so the budget is within reach only with a leaner quantizer, for example
+a trim bank on one threshold node with half the switches and twice the rail swing, whose trim step
+and range would have to be drawn and proven again at every corner. Until then the row stays on
+signoff/pending with the time of the last fresh-clone run.
