@@ -162,15 +162,66 @@ loaded by fourteen more banks), on the schematic, run on 2026-12-20 on commit 69
      - 0.29
 
 The reach held at every crossing, and the largest step missed the specification's 2 mV at
-ff_highrc 85 C (2.152 mV). The trim bench of trim_step attempt 3 (switches by weight, trip points
-from settled windows, trtol 7) was run at all six points the same way: the largest step is 1.947 to
-1.981 mV (1.981 mV at ff_highrc 85 C), the reach 30.07 to 30.62 mV and the smallest step at least
-1.935 mV (ss_lowrc -40 C), so every crossing met both trim rows and none is kept as a row. Those runs were made before the
-ladder gained its taps-on-VCM switches; with them the CI run of commit e17ccc3 gave a largest step
-of 1.982 mV at ss 85 C against 1.972 mV in the same deck without them, so the crossings were not
-rerun on the final circuit and ff_highrc 85 C may now lie within a few hundredths of a millivolt
-of the limit.
-The 2.152 mV came from the deck's loose truncation tolerance (doc/failures/trim_latch_truncation.md).
+ff_highrc 85 C (2.152 mV), which came from the deck's loose truncation tolerance
+(doc/failures/trim_latch_truncation.md). The trim bench of trim_step attempt 3 (switches by weight,
+trip points from settled windows, trtol 7) with the ladder's taps-on-VCM switches was run at all six
+points on commit 30a5034 with ``make crossed CROSSED_BENCHES=trim`` (12.7 CPU minutes for the six):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Temperature
+     - Reach (mV)
+     - Largest step (mV)
+     - Smallest step (mV)
+     - Outer trip error after a trim at VCM (mV)
+     - Decision time (ns)
+   * - ss_hv
+     - -40 C
+     - 30.64
+     - 1.982
+     - 1.974
+     - -0.71
+     - 0.35
+   * - ff_lv
+     - 85 C
+     - 30.19
+     - 1.952
+     - 1.944
+     - +1.53
+     - 0.31
+   * - ss_lowrc
+     - -40 C
+     - 30.11
+     - 1.947
+     - 1.939
+     - +1.46
+     - 0.45
+   * - ss_lowrc
+     - 85 C
+     - 30.17
+     - 1.952
+     - 1.944
+     - +1.59
+     - 0.42
+   * - ff_highrc
+     - -40 C
+     - 30.65
+     - 1.981
+     - 1.974
+     - -0.72
+     - 0.26
+   * - ff_highrc
+     - 85 C
+     - 30.69
+     - 1.987
+     - 1.975
+     - -0.57
+     - 0.28
+
+Every crossing meets both trim rows, so none is kept as a row. The closest is the largest step at
+ff_highrc 85 C, 1.987 mV, 13 uV (0.65%) under the limit.
 
 Not run at the crossings: the cal bench (the array through the adder, about 9 CPU minutes a seed)
 and the modulator bench (about 45 CPU minutes a run). clkgen has no bench of its own, and its phases
