@@ -185,7 +185,8 @@ Result: trim_step and trim_range are met at all nine points and at the crossing,
 step of 1.981 mV and a smallest reach of 30.13 mV (ff -40 C). The other five crossings of
 ``make crossed`` (ss_hv -40 C, ff_lv 85 C, ss_lowrc -40 and 85 C, ff_highrc -40 C), run the same way,
 gave largest steps of 1.947 to 1.980 mV and reaches of 30.07 to 30.62 mV, the smallest step 1.935 mV
-at ss_lowrc -40 C. The nodes step evenly within
+at ss_lowrc -40 C. Rerun after the ladder gained its taps-on-VCM switches (commit 30a5034), the six
+crossings gave largest steps of 1.947 to 1.987 mV (doc/crossed_corners.rst). The nodes step evenly within
 0.003 mV at each point. The trip points still scatter by up to about 0.02 mV around the node step
 at ss, in a pattern that repeats every three codes, and the same at reltol 1e-5. In the first cycle
 after each code change the nodes at ss sit 0.017 mV away from their settled level (the 0.8% loss

@@ -45,8 +45,8 @@ The ladder cell holds the 90-unit res_high_po string with 150 fF of MIM on each 
 |---|---|---|
 | MOS devices | 69 a comparator, 37 in the ladder, 1,072 in the quantizer | schematic |
 | Preamplifier power | 15 x 2 x 9.7 uA plus 40 uA of shared bias, about 0.60 mW at tt | operating point |
-| Trim reach | 30.07 to 30.62 mV | trim bench, every corner, temperature and crossing (trim_step attempt 3) |
-| Trim step | 1.935 to 1.981 mV | trim bench, the same points |
+| Trim reach | 30.11 to 30.69 mV | trim bench, every corner and temperature (CI run of commit bbd44c0) and every crossing (commit 30a5034) |
+| Trim step | 1.939 to 1.987 mV | trim bench, the same points |
 | Decision time at ss -40 C | 1.35 ns for inputs at least 0.1 mV from the trip point, 2.38 ns worst | trim bench |
 
 The residual offset after a trim was budgeted at 3.15 mV at the outermost threshold. The trim bench gives the terms below for one comparator alone. The cal bench drives the whole array through the adder (next section), and its figures over 10 seeds at every corner are in the results table.
