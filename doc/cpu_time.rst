@@ -1049,15 +1049,14 @@ Floor of the present circuit
 
 Both benches are CPU-bound in the evaluation of the kit's BSIM4 devices: 76% of the cal profile's
 analysis and 77% of the modulator's is matrix load, at about 5.5 us a device and iteration. A
-modulator run is 173 cycles of about 1,880 MOS at about 990 Newton iterations a cycle, and a cal
-run 73 cycles of about 1,120 MOS at about 670 (the first 12 cycles). The cycles are set by the rows (power-up, the
-calibration, 16 cycles of settling and 128 of averaging; the search and three probe decisions for
-each of fifteen comparators), so the budget of 20 and 4 CPU minutes asks for half the devices or
-half the iterations a cycle. Of the quantizer's 1,072 MOS, 450 are the trim banks (300 switches on
-static gates whose rails move every phase, 150 inverters), and most of the rest are the
-preamplifiers, StrongARMs and output latches that the plan sets. The device levers above would remove about a
-tenth of the cal run and 6% of the modulator run, and bypass, which is not accurate enough, a fifth
-and a twentieth. A CI run within 45 minutes therefore
-needs a quantizer with far fewer devices, for example a trim bank on one threshold node with half
-the switches, and is not within reach of bench options or logic changes
-(doc/attempts/cpu_budget.rst).
+modulator run is 173 cycles of about 1,880 MOS at about 990 Newton iterations a cycle, and a cal run
+73 cycles of about 1,120 MOS at about 670 (the first 12 cycles). The cycles are set by the rows
+(power-up, the calibration, 16 cycles of settling and 128 of averaging; the search and three probe
+decisions for each of fifteen comparators), so the budget of 20 and 4 CPU minutes asks for half the
+devices or half the iterations a cycle. Of the quantizer's 1,072 MOS, 450 are the trim banks (300
+switches on static gates whose rails move every phase, 150 inverters), and most of the rest are the
+preamplifiers, StrongARMs and output latches that the plan sets. The device levers above would
+remove about a tenth of the cal run and 6% of the modulator run, and bypass, which is not accurate
+enough, a fifth and a twentieth. The first cut itself took 14.4 CPU seconds a cycle here, against
+the 6.6 of the CI record on which the plan set its budget, so a CI run within 45 minutes is out of
+reach for the planned quantizer in ngspice at one thread a run (doc/attempts/cpu_budget.rst).

@@ -67,9 +67,15 @@ Analysis
 
 The cycles of both runs are set by their rows, and about 77% of their CPU is the evaluation of the
 kit's devices at every Newton iteration. Halving a run therefore needs half the devices or half the
-iterations a cycle. No bench option tried keeps the decisions and saves more than a few percent,
-and the logic that only switches is a tenth of the modulator's devices. The trim banks are 450 of
-the quantizer's 1,072 MOS, so the budget is within reach only with a leaner quantizer, for example
-a trim bank on one threshold node with half the switches and twice the rail swing, whose trim step
-and range would have to be drawn and proven again at every corner. Until then the row stays on
+iterations a cycle. No bench option tried keeps the decisions and saves more than a few percent.
+The devices that could go without a change to the planned circuit are the logic that only switches
+and half of the trim bank's switches (a bank on one threshold node with twice the rail swing), about
+300 of the modulator's 1,880 MOS, and the measurements above give about 4 to 6% for the first 278
+of them. The rest are the fifteen preamplifiers, StrongARMs and output latches, the DAC switches,
+the integrators and clkgen that the plan sets.
+
+The plan's budget of 20 CPU minutes a modulator run was set from the first cut's CI record, 6.6
+CPU seconds a cycle. The same first cut took 14.4 CPU seconds a cycle on this machine, so the
+budget asks for less than half of what the first cut itself cost here. The CI time is therefore out
+of reach for the planned quantizer in ngspice at one thread a run, and the row stays on
 signoff/pending with the time of the last fresh-clone run.
