@@ -1,6 +1,4 @@
 import os
-import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -563,18 +561,11 @@ def main():
     with open(os.path.join(folder, "cal.sp"), "w") as handle:
         handle.write(deck(header, netlist, root, vdd, plan, targets))
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = subprocess.run(["ngspice", "-b", "cal.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(os.path.join(folder, "ngspice.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if run.returncode != 0:
-        sys.exit("cal: ngspice failed (exit %d), see ngspice.log" % run.returncode)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    stdout, log, cpu = cv.run_ngspice(folder, "cal.sp", "cal")
 
     try:
-        check_log(run.stdout + run.stderr)
-        statistics = run_statistics(run.stdout)
+        check_log(log)
+        statistics = run_statistics(stdout)
         table = cv.read_table(os.path.join(folder, "cal.txt"), ["time", "v(clk)"] + ["v(%s)" % p for p in PHASES])
         worst_delay, worst_transition = phase_errors(table, vdd, targets, edge(SETTLE_CYCLES), plan["stop"] - PERIOD)
     except cv.MeasureError as error:

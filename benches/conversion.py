@@ -1,10 +1,25 @@
 import os
+import resource
+import subprocess
 
 import numpy as np
 
 
 class MeasureError(Exception):
     pass
+
+
+def run_ngspice(folder, deck, bench):
+    """Run ngspice on deck in folder, keep its output in ngspice.log, and return it with the CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = run.stdout + run.stderr
+    with open(os.path.join(folder, "ngspice.log"), "w") as handle:
+        handle.write(log)
+    if run.returncode != 0:
+        raise SystemExit("%s: ngspice failed (exit %d), see ngspice.log" % (bench, run.returncode))
+    return run.stdout, log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def read_table(path, names=None, pairs=False):

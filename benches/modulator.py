@@ -1,6 +1,4 @@
 import os
-import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -195,23 +193,16 @@ def main():
     with open(path, "w") as handle:
         handle.write(deck(header, netlist, root, vdd, vin_fs, stop, profile))
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(os.path.join(folder, "ngspice.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if run.returncode != 0:
-        sys.exit("modulator: ngspice failed (exit %d), see ngspice.log" % run.returncode)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    stdout, log, cpu = cv.run_ngspice(folder, "modulator.sp", "modulator")
 
     try:
-        cv.check_cosim_log(run.stdout + run.stderr)
+        cv.check_cosim_log(log)
     except cv.MeasureError as error:
         sys.exit("modulator: %s" % error)
 
     if profile:
         try:
-            statistics = run_statistics(run.stdout)
+            statistics = run_statistics(stdout)
         except cv.MeasureError as error:
             sys.exit("modulator: %s" % error)
         count = int(float(cycles))
