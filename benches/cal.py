@@ -13,9 +13,7 @@ PERIOD = 100e-9
 SUPPLY_RAMP = 200e-9
 FIRST_EDGE = 250e-9
 START = 300e-9
-VCM = 0.9
-VREFP = 1.4
-VREFN = 0.4
+VCM = cv.VCM
 COMPARATORS = 15
 
 # the adder's gain moves with its parasitic capacitance, and with the preamplifiers' bias
@@ -270,17 +268,7 @@ def deck(header, netlist, root, vdd, plan, sources):
 * parameter when a .param of that name exists, and the header defines vdd,
 * so the supply net has another name
 vsupply vpwr 0 pwl(0 0 {SUPPLY_RAMP} {vdd})
-vrefp refp_source 0 pwl(0 0 {SUPPLY_RAMP} {VREFP})
-rrefp refp_source refp 5
-crefp refp 0 1n
-vrefn refn_source 0 pwl(0 0 {SUPPLY_RAMP} {VREFN})
-rrefn refn_source refn 5
-crefn refn 0 1n
-vcm cm_source 0 pwl(0 0 {SUPPLY_RAMP} {VCM})
-rcm cm_source cm 5
-ccm cm 0 1n
-ibias 0 ibias_node dc 10u
-ribias ibias_node 0 10meg
+{cv.reference_sources(SUPPLY_RAMP)}
 xbias ibias_node vbn vbp vbnc vbpc vpwr 0 bias
 
 * clock and phases

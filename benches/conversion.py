@@ -9,6 +9,24 @@ class MeasureError(Exception):
     pass
 
 
+# references and bias current of the modulator, ramped with the supply
+VCM = 0.9
+VREFP = 1.4
+VREFN = 0.4
+
+
+def reference_sources(ramp):
+    """Deck lines of refp, refn and cm through 5 ohm onto 1 nF each, and the 10 uA bias current."""
+    lines = []
+    for node, level in (("refp", VREFP), ("refn", VREFN), ("cm", VCM)):
+        lines.append("v%s %s_source 0 pwl(0 0 %g %g)" % (node, node, ramp, level))
+        lines.append("r%s %s_source %s 5" % (node, node, node))
+        lines.append("c%s %s 0 1n" % (node, node))
+    lines.append("ibias 0 ibias_node dc 10u")
+    lines.append("ribias ibias_node 0 10meg")
+    return "\n".join(lines)
+
+
 def run_ngspice(folder, deck, bench):
     """Run ngspice on deck in folder, keep its output in ngspice.log, and return it with the CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -11,9 +11,7 @@ CAL_CYCLE_LIMIT = 64
 SETTLE_CYCLES = 16
 WINDOW_CYCLES = 128
 MAX_STEP = 10e-9
-VCM = 0.9
-VREFP = 1.4
-VREFN = 0.4
+VCM = cv.VCM
 FULL_SCALE = 1.0
 LEVELS = 16
 
@@ -47,17 +45,7 @@ def deck(header, netlist, root, vdd, vin_fs, stop, profile=False):
 * supply and references
 vsupply vdd_source 0 pwl(0 0 {RAMP} {vdd})
 rsupply vdd_source vpwr 0.5
-vrefp refp_source 0 pwl(0 0 {RAMP} {VREFP})
-rrefp refp_source refp 5
-crefp refp 0 1n
-vrefn refn_source 0 pwl(0 0 {RAMP} {VREFN})
-rrefn refn_source refn 5
-crefn refn 0 1n
-vcm cm_source 0 pwl(0 0 {RAMP} {VCM})
-rcm cm_source cm 5
-ccm cm 0 1n
-ibias 0 ibias_node dc 10u
-ribias ibias_node 0 10meg
+{cv.reference_sources(RAMP)}
 
 * input, clock and reset
 vinp inp_source 0 pwl(0 0 {RAMP} {VCM + vin / 2})
