@@ -149,8 +149,9 @@ below changed the plan where a fix is given.
        measured, before the revision adds devices, and the first cut's CI took 82 minutes.
      - serious
      - A 20-cycle run at ss is timed before and after the comparator change, the modulator run is
-       held to 20 CPU minutes, the cal run to 4, and CI to 45 minutes on 8 cores.
-     - doc/cpu_time.rst, CI time in each closing note
+       held to 20 CPU minutes, the cal run to 4, and CI to 45 minutes on 8 cores. Unmet after
+       four recorded attempts, which the analysis shows out of reach for the planned quantizer.
+     - doc/cpu_time.rst, doc/attempts/cpu_budget.rst, CI time in each closing note
    * - R17
      - The preamplifier inputs add about 0.7 pF to C_p, so g falls to about 0.18 and the
        quantizer's gain to 0.77 with the ladder unchanged, about 2 dB of SQNR.
