@@ -15,6 +15,7 @@ C {devices/opin.sym} -300 210 0 0 {name=p8 lab=yn}
 C {devices/ipin.sym} -300 240 0 0 {name=p9 lab=vcm}
 C {devices/ipin.sym} -300 270 0 0 {name=p10 lab=cal}
 C {devices/ipin.sym} -300 300 0 0 {name=p11 lab=calb}
+T {calb is unused: a pfet passes almost nothing at vcm at ss -40 C} -280 290 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 330 0 0 {name=p12 lab=pa}
 C {devices/ipin.sym} -300 360 0 0 {name=p13 lab=pab}
 C {devices/ipin.sym} -300 390 0 0 {name=p14 lab=p2}
@@ -121,12 +122,14 @@ C {devices/lab_pin.sym} 2020 370 2 0 {name=l65 lab=yp}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l66 lab=cal}
 C {devices/lab_pin.sym} 2020 430 2 0 {name=l67 lab=vcm}
 C {devices/lab_pin.sym} 2020 400 2 0 {name=l68 lab=vss}
-T {calibration short to vcm} 2040 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 400 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 430 2 0 {name=l69 lab=yp}
-C {devices/lab_pin.sym} 2140 400 0 0 {name=l70 lab=calb}
-C {devices/lab_pin.sym} 2180 370 2 0 {name=l71 lab=vcm}
-C {devices/lab_pin.sym} 2180 400 2 0 {name=l72 lab=vdd}
+T {calibration short to vcm, common mode only} 2040 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 400 0 0 {name=M16 L=0.15 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2180 370 2 0 {name=l69 lab=yp}
+C {devices/lab_pin.sym} 2140 400 0 0 {name=l70 lab=cal}
+C {devices/lab_pin.sym} 2180 430 2 0 {name=l71 lab=yn}
+C {devices/lab_pin.sym} 2180 400 2 0 {name=l72 lab=vss}
+T {differential calibration short, about 13 kohm at ss -40 C
+3 um keeps the added c_p within 0.1% of g} 2200 440 0 0 0.2 0.2 {}
 T {n side} 0 640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C5 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l73 lab=yn}
@@ -225,12 +228,13 @@ C {devices/lab_pin.sym} 2020 1170 2 0 {name=l137 lab=yn}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l138 lab=cal}
 C {devices/lab_pin.sym} 2020 1230 2 0 {name=l139 lab=vcm}
 C {devices/lab_pin.sym} 2020 1200 2 0 {name=l140 lab=vss}
-T {calibration short to vcm} 2040 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 1200 0 0 {name=M32 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 1230 2 0 {name=l141 lab=yn}
-C {devices/lab_pin.sym} 2140 1200 0 0 {name=l142 lab=calb}
-C {devices/lab_pin.sym} 2180 1170 2 0 {name=l143 lab=vcm}
-C {devices/lab_pin.sym} 2180 1200 2 0 {name=l144 lab=vdd}
+T {calibration short to vcm, common mode only} 2040 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 1200 0 0 {name=M32 L=0.15 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2180 1170 2 0 {name=l141 lab=yn}
+C {devices/lab_pin.sym} 2140 1200 0 0 {name=l142 lab=cal}
+C {devices/lab_pin.sym} 2180 1230 2 0 {name=l143 lab=yp}
+C {devices/lab_pin.sym} 2180 1200 2 0 {name=l144 lab=vss}
+T {mirror of M16, so yp and yn see equal junctions} 2200 1240 0 0 0.2 0.2 {}
 T {wire load estimate} 0 1700 0 0 0.4 0.4 {}
 C {devices/capa.sym} 0 1800 0 0 {name=C20 m=1 value=15f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l145 lab=yp}
