@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 2180 370 2 0 {name=l69 lab=yp}
 C {devices/lab_pin.sym} 2140 400 0 0 {name=l70 lab=cal}
 C {devices/lab_pin.sym} 2180 430 2 0 {name=l71 lab=yn}
 C {devices/lab_pin.sym} 2180 400 2 0 {name=l72 lab=vss}
-T {differential calibration short, about 13 kohm at ss -40 C
+T {differential calibration short, 22 kohm at vcm at ss -40 C
 3 um keeps the added c_p within 0.1% of g} 2200 440 0 0 0.2 0.2 {}
 T {n side} 0 640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C5 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
