@@ -142,3 +142,84 @@ after 0.7 us, when the preamplifiers' bias starts, and the adder's CAL short (an
 third attempt. A stronger CAL short or a later start of the search, and a probe whose levels
 resolve the limit itself (a decision at 0 and at plus or minus 4 mV before the finer ones), are
 the next steps.
+
+Attempt 4
+---------
+
+Cause: the differential that the search saw at ss came from the preamplifiers' bias start. While
+vtail rises (0.75 to 0.9 us at ss) the fifteen signal pairs draw their gate charge from yp and yn,
+about 0.4 uA a side at 0.9 us, and the CAL short of each output is a lone nfet_01v8_lvt of 1 um near
+its threshold at VCM (about 40 kohm, 32 and 48 kohm with the mismatch of seed 1). The two nearly
+equal currents through unequal resistances gave 8.3, 6.1 and 3.2 mV at the three votes of the most
+significant bit of seed 1. The failure note "Adder output not settled when the search starts at
+ss" gives the currents and voltages.
+
+Design: the two pfet_01v8 of the CAL short, which pass almost nothing at VCM at ss, are replaced by
+two nfet_01v8_lvt of 3 um (two fingers) between yp and yn, one each way, gated by cal. The nfets of
+1 um from each output to VCM still set the common mode. The differential short carries no
+common-mode current, so the bias start no longer reaches yp - yn through the mismatch of the two
+shorts to VCM. The widths are capped by the adder gain: the new junctions lower g by 0.083% at tt
+(0.087% at ss, 0.077% at ff) in an ac analysis of the adder with its comparator load lumped to the g
+of 0.1767 measured in the cal bench at tt, and 4 um would lower it by 0.12%. The adder keeps its
+device count, so each seed draws the same comparator mismatch as in attempt 3. The gain that the
+cal bench writes to offsets.txt is the straight-line slope of the ladder's thresholds, which the
+adder does not move. At the votes of the most significant bit yp - yn is now 0.17, 0.08 and 0.02 mV
+at seed 1, -0.41, -0.23 and -0.08 mV at seed 2, 0.54, 0.17 and 0.05 mV at seed 3 and -0.38, -0.10
+and 0.01 mV at seed 4.
+
+Runs, all on commit e353bd6:
+
+- ss, seeds 1 to 4: ``signoff sim signoff/gemsig.toml cal --corner ss --samples 4 -j 3``.
+- tt and ff, seeds 2 and 9. ``--seed`` draws other samples (90001 upwards), so a single seed needs
+  ``--samples`` up to it, and ten samples at two corners did not fit the time. The whole cal deck
+  that ``signoff sim signoff/gemsig.toml cal --corner tt --samples 2 --at cycles=1`` (and ff) wrote
+  was run by hand with ``.option seed`` set to 2 or 9 and the stop time of a whole run, and its
+  offsets were read by the bench's own ``measure``.
+- ss, seeds 1 and 3, with reset release, gain step and hold five cycles later in the deck, as a
+  stand-in for a later start of the search in gemsig_ctrl.
+
+.. list-table:: Worst offset after trim, mV, and comparators within the probe's 3 mV
+   :header-rows: 1
+
+   * - Corner and seed
+     - Attempt 3
+     - Attempt 4
+   * - ss 1
+     - 9.53, 8 of 15
+     - 5.95, 10 of 15
+   * - ss 2
+     - 7.59, 7 of 15
+     - 4.80, 9 of 15
+   * - ss 3
+     - 6.36, 9 of 15
+     - 8.85, 9 of 15
+   * - ss 4
+     - 5.97, 10 of 15
+     - 5.40, 9 of 15
+   * - tt 2
+     - 6.09, 14 of 15
+     - 0.15, 15 of 15
+   * - tt 9
+     - 6.31, 13 of 15
+     - 0.17, 15 of 15
+   * - ff 2
+     - 6.02, 14 of 15
+     - 0.08, 15 of 15
+   * - ff 9
+     - 5.93, 14 of 15
+     - 0.06, 15 of 15
+
+The search five cycles later chose the same codes at ss seeds 1 and 3 except one comparator (one
+step), and gave 5.94 and 9.12 mV. The start of the search is therefore not what remains at ss, and
+a later start would cost five cycles of every cal and modulator run (about 35 CPU seconds of a cal
+run and 72 of a modulator run at ss) for nothing.
+
+Result: tt and ff now hold every comparator within the probe's 3 mV at the seeds that missed in
+attempt 3, and the row is still unmet at ss. What remains at ss depends on the threshold. At seeds
+1, 2 and 4 the comparators of the four most negative thresholds were placed 3 to 6 mV high, those
+of the four most positive within 2 mV, and the centre comparator within 1.5 mV at all four seeds.
+The search is not the cause, since a later start gives the same codes, so the calibration
+condition (VCM, CAL) and the probe's condition (each comparator at its own threshold) differ at ss
+by up to about 6 mV. The threshold nodes' sampling at ss (nfet_01v8_lvt switches, which barely
+conduct above 0.9 V at ss -40 C) and the gain ratio of the two pairs at ss are the next suspects.
+Seeds 5 to 10 were not run at any corner, nor seeds 1, 3 to 8 and 10 at tt and ff.
