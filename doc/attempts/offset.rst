@@ -170,11 +170,12 @@ and 0.01 mV at seed 4.
 Runs, all on commit e353bd6:
 
 - ss, seeds 1 to 4: ``signoff sim signoff/gemsig.toml cal --corner ss --samples 4 -j 3``.
-- tt and ff, seeds 2 and 9. ``--seed`` draws other samples (90001 upwards), so a single seed needs
-  ``--samples`` up to it, and ten samples at two corners did not fit the time. The whole cal deck
-  that ``signoff sim signoff/gemsig.toml cal --corner tt --samples 2 --at cycles=1`` (and ff) wrote
-  was run by hand with ``.option seed`` set to 2 or 9 and the stop time of a whole run, and its
-  offsets were read by the bench's own ``measure``.
+- ss seeds 5 to 10, tt and ff seeds 2 and 9. ``--seed`` draws other samples (90001 upwards), so a
+  single seed needs ``--samples`` up to it, and that many whole runs did not fit the time. The cal
+  deck that ``signoff sim signoff/gemsig.toml cal --corner CORNER --samples 2 --at cycles=N`` wrote
+  was run by hand with ``.option seed`` set to the seed and the stop time of a whole run, and its
+  offsets were read by the bench's own ``measure``. At ss seed 1 this gave the same offsets.txt as
+  the run of signoff, line for line.
 - ss, seeds 1 and 3, with reset release, gain step and hold five cycles later in the deck, as a
   stand-in for a later start of the search in gemsig_ctrl.
 
@@ -195,7 +196,25 @@ Runs, all on commit e353bd6:
      - 8.85, 9 of 15
    * - ss 4
      - 5.97, 10 of 15
-     - 5.40, 9 of 15
+     - 5.40, 8 of 15
+   * - ss 5
+     - 5.79, 10 of 15
+     - 4.47, 11 of 15
+   * - ss 6
+     - 5.82, 11 of 15
+     - 5.70, 12 of 15
+   * - ss 7
+     - 5.38, 8 of 15
+     - 5.14, 8 of 15
+   * - ss 8
+     - 7.64, 8 of 15
+     - 5.29, 11 of 15
+   * - ss 9
+     - 4.25, 8 of 15
+     - 6.45, 7 of 15
+   * - ss 10
+     - 7.37, 6 of 15
+     - 5.84, 9 of 15
    * - tt 2
      - 6.09, 14 of 15
      - 0.15, 15 of 15
@@ -215,11 +234,13 @@ a later start would cost five cycles of every cal and modulator run (about 35 CP
 run and 72 of a modulator run at ss) for nothing.
 
 Result: tt and ff now hold every comparator within the probe's 3 mV at the seeds that missed in
-attempt 3, and the row is still unmet at ss. What remains at ss depends on the threshold. At seeds
-1, 2 and 4 the comparators of the four most negative thresholds were placed 3 to 6 mV high, those
-of the four most positive within 2 mV, and the centre comparator within 1.5 mV at all four seeds.
-The search is not the cause, since a later start gives the same codes, so the calibration
-condition (VCM, CAL) and the probe's condition (each comparator at its own threshold) differ at ss
-by up to about 6 mV. The threshold nodes' sampling at ss (nfet_01v8_lvt switches, which barely
-conduct above 0.9 V at ss -40 C) and the gain ratio of the two pairs at ss are the next suspects.
-Seeds 5 to 10 were not run at any corner, nor seeds 1, 3 to 8 and 10 at tt and ff.
+attempt 3, and the row is still unmet at ss, where the worst comparator of the ten seeds lies
+between 4.47 and 8.85 mV (4.25 and 9.53 mV in attempt 3). What remains at ss depends on the
+threshold. At seven of the ten seeds the comparators of the four most negative thresholds were all
+placed 3.1 to 6.5 mV high (three of the four at an eighth), while the centre comparator was within
+1.5 mV at every seed. Because a
+later start of the search gives the same codes, the error lies between the calibration condition
+(VCM under CAL) and the probe's condition (each comparator at its own threshold in conversion). The
+sampling of the threshold nodes at ss (nfet_01v8_lvt switches, which barely conduct above 0.9 V at
+ss -40 C) and the gain ratio of the two pairs at ss are the next things to examine. Seeds 1, 3 to 8
+and 10 were not run at tt and ff on this design.
