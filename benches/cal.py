@@ -296,7 +296,7 @@ rinn inn_source inn {INPUT_RESISTANCE}
 * integrator outputs held at the common mode
 {integrators}
 
-xadder inp inn x1p x1n x2p x2n yp yn cm calo calob pa pab p2 p2b p2d p2db vpwr 0 adder
+xadder inp inn x1p x1n x2p x2n yp yn cm calo pa pab p2 p2b p2d p2db vpwr 0 adder
 xq vpwr 0 yp yn refp refn cm calo calob p1 p2 lat vbn {" ".join(trim)} {" ".join(q)} {" ".join(qb)} quantizer
 {chr(10).join("c%s %s 0 20f" % (name, name) for name in q + qb)}
 

@@ -33,7 +33,7 @@ rin in vinn 100
 xi1 vinp vinn vrefp vrefn vcm vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
 + sum1p sum1n sum1p sum1n x1p x1n cm1 cm1 rst rstb p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbnc vbpc vdd 0 integ1
 xi2 x1p x1n sum2p sum2n sum2p sum2n x2p x2n vcm cm2 cm2 rst rstb p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbnc vbpc vdd 0 integ2
-xad vinp vinn x1p x1n x2p x2n yp yn vcm rst rstb pa pab p2 p2b p2d p2db vdd 0 adder
+xad vinp vinn x1p x1n x2p x2n yp yn vcm rst pa pab p2 p2b p2d p2db vdd 0 adder
 
 .save v(x1p) v(x1n) v(p2)
 .control

@@ -14,8 +14,6 @@ C {devices/opin.sym} -300 180 0 0 {name=p7 lab=yp}
 C {devices/opin.sym} -300 210 0 0 {name=p8 lab=yn}
 C {devices/ipin.sym} -300 240 0 0 {name=p9 lab=vcm}
 C {devices/ipin.sym} -300 270 0 0 {name=p10 lab=cal}
-C {devices/ipin.sym} -300 300 0 0 {name=p11 lab=calb}
-T {calb is unused: a pfet passes almost nothing at vcm at ss -40 C} -280 290 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 330 0 0 {name=p12 lab=pa}
 C {devices/ipin.sym} -300 360 0 0 {name=p13 lab=pab}
 C {devices/ipin.sym} -300 390 0 0 {name=p14 lab=p2}

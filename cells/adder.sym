@@ -42,9 +42,6 @@ T {vcm} -155 116 0 0 0.2 0.2 {}
 B 5 -182.5 137.5 -177.5 142.5 {name=cal dir=in}
 L 4 -160 140 -180 140 {}
 T {cal} -155 136 0 0 0.2 0.2 {}
-B 5 -182.5 157.5 -177.5 162.5 {name=calb dir=in}
-L 4 -160 160 -180 160 {}
-T {calb} -155 156 0 0 0.2 0.2 {}
 B 5 -182.5 177.5 -177.5 182.5 {name=pa dir=in}
 L 4 -160 180 -180 180 {}
 T {pa} -155 176 0 0 0.2 0.2 {}

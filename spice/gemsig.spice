@@ -25,7 +25,7 @@ xintegrator2 x1p x1n sum2p sum2n sum2p sum2n x2p x2n VCM cm2 cm2 calo calob
 + p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbnc vbpc VDD VSS integ2
 
 * passive adder
-xadder VINP VINN x1p x1n x2p x2n yp yn VCM calo calob pa pab p2 p2b p2d p2db VDD VSS adder
+xadder VINP VINN x1p x1n x2p x2n yp yn VCM calo pa pab p2 p2b p2d p2db VDD VSS adder
 
 * comparators and ladder
 xquantizer VDD VSS yp yn VREFP VREFN VCM calo calob p1 p2 lat vbn
