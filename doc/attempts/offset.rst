@@ -241,12 +241,12 @@ placed 3.1 to 6.5 mV high (three of the four at an eighth), while the centre com
 1.5 mV at every seed. Because a
 later start of the search gives the same codes, the error lies between the calibration condition
 (VCM under CAL) and the probe's condition (each comparator at its own threshold in conversion). The
-sampling of the threshold nodes at ss and the gain ratio of the two pairs at ss are the next things
-to examine. An operating point of the sampling switch (nfet_01v8_lvt, 4 um by 0.15 um, gate at
+sampling of the threshold nodes was examined first. An operating point of the sampling switch (nfet_01v8_lvt, 4 um by 0.15 um, gate at
 1.71 V, ss -40 C) gives 0.70 kohm at a tap of 0.75 V, 4.9 kohm at 0.90 V and 44 kohm at 0.98 V.
 The first 40 cycles of ss seed 1, rerun with the threshold nodes of comparators 0, 3 and 14 saved,
 show that this does not account for the error. At the end of p2, 1.4 us after CAL fell, the node on
 the high tap of comparator 0 (0.980 V) was 0.21 mV under its tap and still closing, and the node on
 the low tap 0.03 mV over it. The taps themselves move by about 10 mV in common mode between p1 and
-p2, and the thresholds that they form by under 0.5 mV. Seeds 1, 3 to 8
+p2, and the thresholds that they form by under 0.5 mV. The gain ratio of the two pairs at ss and
+the comparators' decision at their own thresholds are the next things to examine. Seeds 1, 3 to 8
 and 10 were not run at tt and ff on this design.
