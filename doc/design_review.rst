@@ -171,3 +171,56 @@ below changed the plan where a fix is given.
      - serious
      - The latch resolves before p2 rises at ss -40 C, or the top-plate reset moves to p2d.
      - trim bench (decision time at ss -40 C), modulator bench at ss
+
+Findings from simulation
+------------------------
+
+The faults below were found by simulation after the reviews, in circuits or benches that followed
+the plan. Each has a failure note under doc/failures with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - Under CAL the taps reached VCM only through the string, so the thirty threshold nodes (about
+       45 pF) sat at 0.2 to 0.86 V during the search, against 0.9 V on the signal pair.
+     - serious
+     - Each tap is held on VCM by its own nfet_01v8_lvt while CAL is high.
+     - cal bench (offset), threshold_common_mode.md
+   * - F2
+     - ngspice crossed a StrongARM decision of the array in four or five steps of about 150 ps, and
+       a near-balanced comparator decided by the step.
+     - serious
+     - The cal bench holds the step under 0.2 ns across the decisions. The modulator bench does not,
+       because it would cost 15%, and is listed in signoff/pending.
+     - cal bench, array_decision_time_step.md
+   * - F3
+     - At ss -40 C the adder output under CAL carried 4 to 8 mV during the search's first bit, from
+       the preamplifiers' bias start through two mismatched CAL shorts near their threshold.
+     - serious
+     - The adder's outputs are shorted to each other under CAL, which carries no common-mode
+       current.
+     - cal bench at ss, cal_short_ss.md
+   * - F4
+     - The offset probe's bins had an edge at 3 mV, so the 4 mV limit lay inside a bin and an
+       offset of 3.1 mV failed the row.
+     - serious
+     - The probe's levels sit at whole steps of 4 mV, so the limit is a bin edge.
+     - tests/test_cal.py, probe_bins.md
+   * - F5
+     - With equal switches the larger trim bits did not return to the midpoint within p2 at ss.
+     - serious
+     - The switches of bit k are 0.42 um times 2^k wide.
+     - trim bench (trim_step), trim_bank_return.md
+   * - F6
+     - The budget of 20 CPU minutes a modulator run is less than half of what the first cut cost on
+       this machine, and the device and option levers give at most a tenth.
+     - serious
+     - None found within the planned quantizer. CI time stays in signoff/pending.
+     - doc/attempts/cpu_budget.rst, CI time in each closing note
