@@ -60,7 +60,7 @@ The residual offset after a trim was budgeted at 3.15 mV at the outermost thresh
 
 ## Calibration
 
-While rst_n is low, CAL is high and every trim code is 10000. CAL shorts both adder outputs to VCM, switches every comparator's threshold pair to VCM, and holds both integrators in reset. Two cycles after reset is released, gemsig_ctrl runs a successive-approximation search on all fifteen trims at once. For each bit from the MSB down it sets the bit, waits one cycle, takes three decisions and keeps the bit where the majority is one. A half-step capacitor switched by CAL shifts every comparator by half a step during the search, so the search ends on the nearest code. CAL then falls and the loop starts, and cal_done and dout follow one edge later. Trim code c places a comparator's trip point (c - 15.5) steps from its untrimmed offset.
+While rst_n is low, CAL is high and every trim code is 10000. CAL shorts the adder outputs to each other and to VCM, switches every comparator's threshold pair to VCM, and holds both integrators in reset. Two cycles after reset is released, gemsig_ctrl runs a successive-approximation search on all fifteen trims at once. For each bit from the MSB down it sets the bit, waits one cycle, takes three decisions and keeps the bit where the majority is one. A half-step capacitor switched by CAL shifts every comparator by half a step during the search, so the search ends on the nearest code. CAL then falls and the loop starts, and cal_done and dout follow one edge later. Trim code c places a comparator's trip point (c - 15.5) steps from its untrimmed offset.
 
 ## Offset measurement
 
