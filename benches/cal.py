@@ -29,7 +29,9 @@ INTEGRATOR_RESISTANCE = 500
 
 # probe: 3-bit bisection at each comparator's own threshold after the trim, levels at whole
 # steps of 4 mV (first at the threshold itself), so its reach is 12 mV and a trip point is
-# known within 2 mV; the offset limit of 4 mV is a boundary between two of its bins
+# known within 2 mV; the offset limit of 4 mV is a boundary between two of its bins. The
+# levels land within 0.2 mV of their targets at tt and ff but not at ss, where the adder's
+# gain for the outer thresholds differs from the step's (doc/failures/probe_levels_ss.md)
 PROBE_BITS = 3
 PROBE_STEP = 4e-3
 SETTLE_CYCLES = 2

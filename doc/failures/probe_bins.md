@@ -20,3 +20,5 @@ reach is 12 mV instead of 21. tests/test_cal.py checks that offsets of 3.9 and 4
 land on their own sides of the limit. Rerun at tt, seeds 1 and 2, the worst comparator of both seeds
 reads 2.1 and 2.2 mV, which places every comparator within 4 mV. The stretch limit of 2 mV lies
 inside a bin, so offset_stretch cannot be judged by this probe.
+In the CI run of commit e2baee2 the levels landed within 0.16 mV of their targets at tt and ff but
+up to 8 mV away at ss (doc/failures/probe_levels_ss.md), so there the limit is not a bin edge.

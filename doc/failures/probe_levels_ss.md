@@ -1,0 +1,26 @@
+# Probe levels off their targets at ss
+
+## Symptom
+
+In the fresh-clone CI run of commit e2baee2 the offset probe read ss seed 1's comparator 0 between
+-4.88 and +8.61 mV (one decision at -4.88 mV gave 0, two at +8.77 and +8.61 mV gave 1), where its
+levels were meant to lie 4 mV apart around the threshold. At ss seed 3 it found comparator 0 out of
+reach, all three decisions 1 between -6.7 and -2.9 mV, where the levels were meant to reach -12 mV.
+
+## Cause
+
+The bench offers each level at the modulator input, scaled by the adder gain that it measures once
+with a step of u after the search. The level that reaches the adder output was read 1 ns before each
+firing, with the bench's own functions, from cal.txt of every run. At tt and ff the first level of
+every comparator (the threshold itself) landed within 0.16 and 0.13 mV of its target at all ten
+seeds. At ss it landed 2.9 to 6.5 mV low at comparator 0 and 2.1 to 8.2 mV high at comparator 14,
+so at ss the adder passes the outer levels with a gain about 3 to 5% above the one measured by the
+step, and the error differs from seed to seed. A trip point is still bracketed by the levels that
+were actually offered, so the probe's figure at ss is not biased by this, but its brackets there
+are up to 13 mV wide, and the 4 mV limit is no longer a bin edge.
+
+## Fix
+
+Not made yet. The levels must be placed at the adder output itself, for example by measuring the
+adder's response at each comparator's threshold, or by correcting each level with the error of the
+one before it. Until then the offset figures at ss carry the width of their brackets.
