@@ -51,7 +51,7 @@ worst figure's distance from the limit (negative where the row is unmet).
 
 <!-- end of results -->
 
-In gemsig the ota and settle benches simulate the extracted integ1 (its layout key) with the other blocks as schematics, and signoff marks such a row schematic; signoff/integ1.toml judges settling on integ1 alone, extracted. The offset figures are read by a probe that places a trip point within 2 mV, with the 4 mV limit on a boundary of its bins (doc/attempts/offset.rst).
+In gemsig the ota and settle benches simulate the extracted integ1 (its layout key) with the other blocks as schematics, and signoff marks such a row schematic; signoff/integ1.toml judges settling on integ1 alone, extracted. The offset figures are read by a probe that places a trip point within 2 mV at tt and ff, with the 4 mV limit on a boundary of its bins; at ss its levels land up to 8 mV from their targets, so its brackets there are wider (doc/failures/probe_levels_ss.md). offset_stretch is the same figure, and a bin of the probe is wider than its 2 mV limit.
 
 The quantizer is the rebuilt one: a cascoded differential-difference preamplifier ahead of each StrongARM latch, trimmed on its sampled threshold nodes by banks of MIM units on two rails that the ladder switches (doc/datasheet.md). The first integrator is drawn by layout/integ1.tcl (doc/integ1_layout.md), passes Magic's DRC and netgen's LVS, and is judged on its extracted netlist by the ota and settle benches and by signoff/integ1.toml. The whole modulator converts from power-up on transistors with gemsig_ctrl in the loop through ngspice's d_cosim; in that run integ1 stays a schematic, because its extracted netlist costs 36% more CPU a cycle. The cal bench drives the quantizer through the real adder cell, with its clock phases from bench sources, and bisects every comparator at its own threshold after calibration.
 

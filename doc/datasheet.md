@@ -64,7 +64,7 @@ While rst_n is low, CAL is high and every trim code is 10000. CAL shorts the add
 
 ## Offset measurement
 
-The cal bench drives the quantizer through the real adder cell, with u from a bench source through 50 ohm and x1 and x2 held at VCM through 500 ohm. A bench instrument (benches/cal_probe.sv) releases gemsig_ctrl's reset, lets the search run, steps u once to measure the adder's gain in that run, and then bisects the trip point of each comparator at its own threshold with three decisions, on levels at whole steps of 4 mV from the threshold (a reach of 12 mV, a trip point known within 2 mV, and the 4 mV limit on a boundary between two bins). It takes the comparators from the centre outwards, so the outer threshold nodes have settled after CAL. The trip point is read at the adder output and the threshold from the tap pair, so the offset is at the quantizer input. The untrimmed offset is not probed. It is taken back from the trimmed offset and the code that the search chose, at the design step. clkgen is not simulated in this bench. Its phases come from bench sources with the edge times and rates that clkgen gives at each corner, and the time step is held under 0.2 ns while the comparators decide, because the simulator's own step control decided near-balanced comparators by its step (doc/failures/array_decision_time_step.md).
+The cal bench drives the quantizer through the real adder cell, with u from a bench source through 50 ohm and x1 and x2 held at VCM through 500 ohm. A bench instrument (benches/cal_probe.sv) releases gemsig_ctrl's reset, lets the search run, steps u once to measure the adder's gain in that run, and then bisects the trip point of each comparator at its own threshold with three decisions, on levels at whole steps of 4 mV from the threshold (a reach of 12 mV, a trip point known within 2 mV, and the 4 mV limit on a boundary between two bins, at tt and ff; at ss the levels land up to 8 mV from their targets, doc/failures/probe_levels_ss.md). It takes the comparators from the centre outwards, so the outer threshold nodes have settled after CAL. The trip point is read at the adder output and the threshold from the tap pair, so the offset is at the quantizer input. The untrimmed offset is not probed. It is taken back from the trimmed offset and the code that the search chose, at the design step. clkgen is not simulated in this bench. Its phases come from bench sources with the edge times and rates that clkgen gives at each corner, and the time step is held under 0.2 ns while the comparators decide, because the simulator's own step control decided near-balanced comparators by its step (doc/failures/array_decision_time_step.md).
 
 ## Results
 
