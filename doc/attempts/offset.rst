@@ -250,3 +250,31 @@ the low tap 0.03 mV over it. The taps themselves move by about 10 mV in common m
 p2, and the thresholds that they form by under 0.5 mV. The gain ratio of the two pairs at ss and
 the comparators' decision at their own thresholds are the next things to examine. Seeds 1, 3 to 8
 and 10 were not run at tt and ff on this design.
+
+After the runs above, the probe's levels moved to whole steps of 4 mV from the threshold, so that at
+tt and ff the limit is an edge of its bins (doc/failures/probe_bins.md). With that probe, the cal
+bench in a fresh-clone ``bash .ci/run`` of commit e2baee2 gave:
+
+.. list-table:: Worst offset after trim of each seed, mV, and comparators within 4 mV
+   :header-rows: 1
+
+   * - Corner
+     - Worst offset, seeds 1 to 10
+     - Comparators within 4 mV, seeds 1 to 10
+   * - tt
+     - 2.15, 2.15, 5.61, 2.21, 2.22, 2.15, 2.22, 2.19, 2.13, 2.19
+     - 15, 15, 14, 15, 15, 15, 15, 15, 15, 15
+   * - ss
+     - 3.05, 3.33, out of reach, 2.33, 4.54, 2.94, 3.61, 2.81, 3.22, 3.52
+     - 15, 15, 14, 15, 14, 15, 15, 15, 15, 15
+   * - ff
+     - 2.05, 2.08, 2.09, 2.08, 2.10, 2.07, 2.09, 2.12, 2.05, 2.10
+     - 15 at every seed
+
+Every seed at ff and nine at tt hold all fifteen comparators within 4 mV. Three comparators miss:
+comparator 0 of tt seed 3 lies between -7.6 and -3.6 mV, comparator 13 of ss seed 5 between 1.9
+and 7.2 mV, and comparator 0 of ss seed 3 below -6.7 mV, beyond the probe's reach, so that run
+prints no figure. At ss the probe's levels landed up to 8 mV from their targets
+(doc/failures/probe_levels_ss.md), so the ss figures are midpoints of brackets up to 13 mV wide,
+and the row cannot be judged there until the levels are placed at the adder output.
+
