@@ -6,6 +6,7 @@ python3 doc/results.py "make test on commit abc1234, 2026-12-20" gemsig=build/si
 """
 
 import csv
+import json
 import os
 import sys
 import tomllib
@@ -36,8 +37,11 @@ def limit_text(spec):
     return " and ".join(parts) or "printed"
 
 
-def status(key, spec, values, pending):
+def status(key, spec, values, pending, error=None):
     if not values:
+        if error:
+            lost = "no figure, %s" % error.split(":", 1)[0]
+            return "stretch, " + lost if spec.get("stretch") else lost + (", pending" if key in pending else "")
         if spec.get("stretch"):
             return "stretch, not measured"
         return "not built, pending" if key in pending else "no figure"
@@ -68,6 +72,20 @@ def read_figures(folder):
     return figures
 
 
+def read_errors(folder):
+    """Rows whose runs could not all give a figure, with signoff's words for it."""
+    path = os.path.join(folder, "report.json")
+    if not os.path.isfile(path):
+        sys.exit("results: %s is missing; run make signoff first" % path)
+    with open(path) as handle:
+        report = json.load(handle)
+    try:
+        items = report["checks"]["spec"]["items"]
+    except (KeyError, TypeError):
+        sys.exit("results: %s has no spec items" % path)
+    return {item["name"]: item.get("text", "") for item in items if item.get("status") == "error"}
+
+
 def table(run, configurations, pending):
     lines = [START, "",
              "Figures from %s. The typical column is the worst figure at tt, the corners column the worst over" % run,
@@ -77,6 +95,7 @@ def table(run, configurations, pending):
              "|---|---|---|---|---|---|---|---|---|"]
     for name, folder in configurations:
         figures = read_figures(folder)
+        errors = read_errors(folder)
         for spec in read_specs("signoff/%s.toml" % name):
             rows = figures.get(spec["name"], [])
             values = [value for _, value, _ in rows]
@@ -88,7 +107,7 @@ def table(run, configurations, pending):
                 "%.4g" % worst(typical, spec) if typical else "",
                 "%.4g" % worst(values, spec) if values else "",
                 "%.3g" % left if left is not None and not spec.get("stretch") else "",
-                ", ".join(sources), status("%s:spec:%s" % (name, spec["name"]), spec, values, pending)))
+                ", ".join(sources), status("%s:spec:%s" % (name, spec["name"]), spec, values, pending, errors.get(spec["name"]))))
     return lines + ["", END]
 
 

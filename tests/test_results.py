@@ -30,6 +30,21 @@ def test_status():
     assert results.status("gemsig:spec:offset", dict(OFFSET, stretch=True), [9.0], set()) == "stretch, printed"
 
 
+def test_status_of_a_failed_run():
+    error = "1 of 30 runs gave no value: at ss sample 3, the command of bench cal exited with 1"
+    assert results.status("gemsig:spec:offset", OFFSET, [], {"gemsig:spec:offset"}, error) == "no figure, 1 of 30 runs gave no value, pending"
+    assert results.status("gemsig:spec:offset", OFFSET, [], set(), error) == "no figure, 1 of 30 runs gave no value"
+    assert results.status("gemsig:spec:offset", dict(OFFSET, stretch=True), [], set(), error) == "stretch, no figure, 1 of 30 runs gave no value"
+
+
 def test_missing_run(tmp_path):
     with pytest.raises(SystemExit):
         results.read_figures(str(tmp_path))
+    with pytest.raises(SystemExit):
+        results.read_errors(str(tmp_path))
+
+
+def test_report_without_spec(tmp_path):
+    (tmp_path / "report.json").write_text('{"checks": {}}')
+    with pytest.raises(SystemExit):
+        results.read_errors(str(tmp_path))
