@@ -1060,3 +1060,38 @@ remove about a tenth of the cal run and 6% of the modulator run, and bypass, whi
 enough, a fifth and a twentieth. The first cut itself took 14.4 CPU seconds a cycle here, against
 the 6.6 of the CI record on which the plan set its budget, so a CI run within 45 minutes is out of
 reach for the planned quantizer in ngspice at one thread a run (doc/attempts/cpu_budget.rst).
+
+CI record of commit e2baee2
+---------------------------
+
+``bash .ci/run`` on a fresh clone of commit e2baee2 with an empty HOME took 5,072 s (84.5 minutes) on
+this machine's 8 cores, with nothing else running, and ended SIGNOFF OPEN for gemsig and SIGNOFF
+PASS for integ1.
+
+.. list-table:: Parts of the fresh-clone run of commit e2baee2
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - Each
+     - Wall time in the run
+   * - build, unit tests and logic tests
+     -
+     -
+     - under 1 minute
+   * - cal, 10 seeds at 3 corners, and trim, 9 points
+     - 30 and 9
+     - cal 457 to 520 CPU seconds (mean 487)
+     - 22:30 to 23:09, about 39 minutes
+   * - modulator, 3 inputs at 3 corners, all at once from 23:02
+     - 9
+     - 39 to 46 minutes of wall time each
+     - 23:02 to 23:53, about 51 minutes
+   * - ota, settle and the planted fault, then integ1's configuration
+     - 36
+     -
+     - about 2 minutes
+
+The 30 cal runs took 243 CPU minutes together, against 10.5 each in the run of commit e17ccc3. The
+run is 6% shorter than that one. The differential CAL short added no devices, and the probe has
+the same three decisions a comparator.
