@@ -1092,6 +1092,7 @@ PASS for integ1.
      -
      - about 2 minutes
 
-The 30 cal runs took 243 CPU minutes together, against 10.5 each in the run of commit e17ccc3. The
-run is 6% shorter than that one. The differential CAL short added no devices, and the probe has
+The 30 cal runs took 243 CPU minutes together by the bench's own count, 8.1 each, and 9.4 minutes
+each of ngspice's analysis time, against 10.5 minutes of analysis time in the run of commit e17ccc3.
+The whole run is 6% shorter than that one. The differential CAL short added no devices, and the probe has
 the same three decisions a comparator.
