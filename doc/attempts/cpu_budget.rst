@@ -60,7 +60,8 @@ by hand, and whole cal runs at tt, seeds 1 and 2, with bypass, against a rerun o
 Result: bypass saved 20% of the cal run and 5% of the modulator run but moved the probed offsets
 by up to 0.35 mV, where the tight rerun agreed with the bench within 0.01 mV, so it is not used. The
 complements saved 9 to 13% of the cal run and 4% of the modulator run, and with the NOR2 gating 6%,
-too little for 75 more trim lines and a redraw of integ1, so neither was built.
+too little for 75 more trim lines and a redraw of integ1, so neither was built. The fresh-clone run
+of commit e2baee2, which carries the other changes of this revision, took 5,072 s (84.5 minutes).
 
 Analysis
 --------
