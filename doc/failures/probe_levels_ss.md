@@ -15,7 +15,12 @@ firing, with the bench's own functions, from cal.txt of every run. At tt and ff 
 every comparator (the threshold itself) landed within 0.16 and 0.13 mV of its target at all ten
 seeds. At ss it landed 2.9 to 6.5 mV low at comparator 0 and 2.1 to 8.2 mV high at comparator 14,
 so at ss the adder passes the outer levels with a gain about 3 to 5% above the one measured by the
-step, and the error differs from seed to seed. A trip point is still bracketed by the levels that
+step, and the error differs from seed to seed. A straight-line fit of the first level's error against the
+threshold over the fifteen comparators gives 3.1 to 3.8% of the threshold at ss seeds 1, 2, 3 and 10,
+with 1.3 to 1.6 mV rms left around the line, and 0.00 to 0.10% with 0.04 mV left at tt seeds 1, 2, 3
+and 10. The step itself had settled when the bench held it (73.1 mV held against 73.0 mV at the
+firing at ss seed 1), so the adder's gain at ss differs between the step's 73 mV and the outer
+thresholds' 150 mV, for a reason not yet found. A trip point is still bracketed by the levels that
 were actually offered, so the probe's figure at ss is not biased by this, but its brackets there
 are up to 13 mV wide, and the 4 mV limit is no longer a bin edge.
 
