@@ -18,7 +18,8 @@ build/cosim/cal_bench.vvp: $(CAL_BENCH_SV)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s cal_bench_cosim -o $@ $(CAL_BENCH_SV)
 
-build/logic/bench.vvp: $(CTRL_RTL) tests/logic/gemsig_ctrl_tb.sv
+# the bench wraps gemsig_ctrl around the quantizer of the real-number model
+build/logic/bench.vvp: $(CTRL_RTL) model/gemsig_model.sv tests/logic/gemsig_ctrl_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s gemsig_ctrl_tb -o $@ $^
 

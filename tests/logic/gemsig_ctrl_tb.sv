@@ -3,9 +3,11 @@
 module gemsig_ctrl_tb;
 
   localparam real Period = 100.0;
-  localparam real QuantizerStep = 29.4;
+  localparam real AdderGain = 0.177;
+  localparam real FullScale = 1.0;
   localparam int  ExpectedCalCycles = 22;
   localparam int  CalCycleLimit = 64;
+  localparam int  RandomDraws = 8;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -26,49 +28,65 @@ module gemsig_ctrl_tb;
     if (failures <= 30) $display("FAIL at %0t ns: %s", $time, message);
   endtask
 
-  // comparator bank model
-  // Each comparator trips at threshold + offset + (code - 15.5) steps, and
-  // half a step lower while cal is high. A decision taken right after its
-  // trim moved is garbage (inverted), so the FSM must let one cycle pass.
-  // glitch_vote[k] = n inverts vote n of every bit of comparator k.
+  // adder and quantizer of the real-number model
+  // The adder sees the bench's input on its u branch and nothing on x1 and
+  // x2, so its output is the input, or VCM under CAL.
+  real vin_v = 0.0;
+  real zero_v = 0.0;
+  real weights [3] = '{1.0, 2.0, 1.0};
+  real y_v;
+  real thresholds_v [15];
+  real offsets_v [15];
+  real step_v;
+  logic [14:0] decisions;
+
+  gemsig_adder adder (.cal, .u(vin_v), .x1(zero_v), .x2(zero_v), .weights, .y(y_v));
+
+  gemsig_quantizer quantizer (
+    .clk, .cal, .trim, .y(y_v), .thresholds_v, .offsets_v, .trim_step_v(step_v), .cmp(decisions)
+  );
+
+  // disturbed decisions into gemsig_ctrl
+  // A decision taken right after its trim moved is inverted, so the FSM must
+  // let one cycle pass. glitch_vote[k] = n inverts vote n of every bit of
+  // comparator k.
   real offset_mv [15];
   real step_mv;
-  real vin_mv = 0.0;
   int  glitch_vote [15];
   int  edges_since_release = -1;
   logic [74:0] trim_at_last_firing;
   logic        override_on = 1'b0;
   logic [14:0] override;
 
-  function automatic real threshold_mv(input int k);
-    return (k - 7) * QuantizerStep;
-  endfunction
-
-  function automatic int code_of(input logic [74:0] word, input int k);
-    return int'(word[5*k +: 5]);
-  endfunction
-
-  function automatic real trip_mv(input int k, input int code, input logic calibrating);
-    real trip;
-    trip = offset_mv[k] + (code - 15.5) * step_mv;
-    if (calibrating) return trip - step_mv / 2.0;
-    return threshold_mv(k) + trip;
-  endfunction
-
   always @(negedge clk) begin
     logic [14:0] decision;
     int next_edge;
     #2;
     next_edge = edges_since_release + 1;
+    decision = decisions;
     for (int k = 0; k < 15; k++) begin
-      if (cal) decision[k] = 0.0 > trip_mv(k, code_of(trim, k), 1'b1);
-      else     decision[k] = vin_mv > trip_mv(k, code_of(trim, k), 1'b0);
       if (trim[5*k +: 5] !== trim_at_last_firing[5*k +: 5]) decision[k] = !decision[k];
       if (cal && next_edge >= 3 && glitch_vote[k] == (next_edge - 3) % 4) decision[k] = !decision[k];
     end
     trim_at_last_firing = trim;
     cmp = override_on ? override : decision;
   end
+
+  function automatic real threshold_mv(input int k);
+    return AdderGain * (2 * k - 14) / 16.0 * FullScale * 1000.0;
+  endfunction
+
+  function automatic int code_of(input logic [74:0] word, input int k);
+    return int'(word[5*k +: 5]);
+  endfunction
+
+  task automatic load_quantizer;
+    for (int k = 0; k < 15; k++) begin
+      thresholds_v[k] = threshold_mv(k) * 1.0e-3;
+      offsets_v[k] = offset_mv[k] * 1.0e-3;
+    end
+    step_v = step_mv * 1.0e-3;
+  endtask
 
   // reference search result
   // the nearest code to the untrimmed offset, clipped to the trim range
@@ -88,7 +106,8 @@ module gemsig_ctrl_tb;
     real residual;
 
     $display("scenario %s", name);
-    vin_mv = 0.0;
+    load_quantizer();
+    vin_v = 0.0;
 
     @(posedge clk);
     #30 rst_n = 1'b0;
@@ -147,7 +166,7 @@ module gemsig_ctrl_tb;
     for (int k = 0; k < 15; k++) begin
       residual = offset_mv[k] + (code_of(trim_final, k) - 15.5) * step_mv;
       if (code_of(trim_final, k) != nearest_code(k))
-        fail($sformatf("%s: comparator %0d code %0d, %0d expected (offset %0.2f mV)",
+        fail($sformatf("%s: comparator %0d code %0d, %0d expected (offset %0.3f mV)",
                        name, k, code_of(trim_final, k), nearest_code(k), offset_mv[k]));
       if ($abs(offset_mv[k]) < 15.5 * step_mv && $abs(residual) > step_mv / 2.0)
         fail($sformatf("%s: comparator %0d residual %0.2f mV", name, k, residual));
@@ -165,7 +184,7 @@ module gemsig_ctrl_tb;
 
     // ramp through all thresholds, one step a cycle
     for (int n = 0; n <= 60; n++) begin
-      vin_mv = threshold_mv(0) - 45.0 + n * (14 * QuantizerStep + 90.0) / 60.0;
+      vin_v = (threshold_mv(0) - 45.0 + n * (threshold_mv(14) - threshold_mv(0) + 90.0) / 60.0) * 1.0e-3;
       @(posedge clk);
       sampled = cmp;
       edges_since_release++;
@@ -197,8 +216,33 @@ module gemsig_ctrl_tb;
     override_on = 1'b0;
   endtask
 
+  // random offsets across +-30 mV
+  // every third comparator lies within a quarter step of a code boundary,
+  // which falls where the offset is a whole number of steps
+  integer seed;
+
+  function automatic real uniform(input real low, input real high);
+    return low + (high - low) * ($dist_uniform(seed, 0, 1000000) / 1.0e6);
+  endfunction
+
+  task automatic draw_offsets(input int draw);
+    real distance;
+    seed = 1000 + draw;
+    for (int k = 0; k < 15; k++) begin
+      if (k % 3 == 0) begin
+        distance = uniform(0.02, 0.25) * step_mv;
+        if ($dist_uniform(seed, 0, 1) == 1) distance = -distance;
+        offset_mv[k] = $dist_uniform(seed, -14, 14) * step_mv + distance;
+      end else
+        offset_mv[k] = uniform(-30.0, 30.0);
+      glitch_vote[k] = $dist_uniform(seed, 0, 4);
+    end
+  endtask
+
+  real reversed [15];
+  real steps [3] = '{1.935, 1.965, 2.0};
+
   initial begin
-    real reversed [15];
 
     for (int k = 0; k < 15; k++) glitch_vote[k] = 0;
     trim_at_last_firing = {15{5'b10000}};
@@ -226,6 +270,12 @@ module gemsig_ctrl_tb;
     for (int k = 0; k < 15; k++) glitch_vote[k] = (k % 3 == 0) ? 3 : 0;
     run_scenario("fine step, reset mid-search", 3, 11);
 
+    for (int draw = 0; draw < RandomDraws; draw++) begin
+      step_mv = steps[draw % 3];
+      draw_offsets(draw);
+      run_scenario($sformatf("draw %0d, step %0.3f mV", draw, step_mv), 2 + draw % 3, 0);
+    end
+
     check_bubbles();
 
     $display("failures = %0d", failures);
@@ -233,7 +283,7 @@ module gemsig_ctrl_tb;
   end
 
   initial begin
-    #200us;
+    #1ms;
     $display("FAIL: bench timed out");
     $display("failures = %0d", failures + 1);
     $finish(0);
