@@ -55,6 +55,7 @@ build/sch/integ1_wired.spice: spice/integ1.spice
 
 include rtl/rtl.mk
 include model/model.mk
+include flow/flow.mk
 
 layout: build/layout/integ1.gds
 

@@ -110,6 +110,14 @@ xbias ibias_node vbn vbp vbnc vbpc vpwr 0 bias"""
 
 # integrators
 
+P2_LEVELS = {"p1": 0, "p1b": 1, "p1d": 0, "p1db": 1, "p2": 1, "p2b": 0, "p2d": 1, "p2db": 0,
+             "pa": 0, "pab": 1, "calo": 0, "calob": 1}
+
+
+def phase_levels(vdd):
+    return "\n".join("v%s %s 0 %g" % (name, name, vdd * level) for name, level in P2_LEVELS.items())
+
+
 def integrator_deck(header, netlist, root, vdd, stage):
     """Loop of integ1 or integ2 in p2, broken at its summing node, with its real load.
 
@@ -160,10 +168,9 @@ def integrator_deck(header, netlist, root, vdd, stage):
 {supplies(vdd)}
 
 * phases of p2 and no calibration
-vclock clock_source 0 0
-rclock clock_source clk 1k
-vcal cal 0 0
-xclock clk cal p1 p1b p1d p1db p2 p2b p2d p2db pa pab lat calo calob vpwr 0 clkgen
+* the bench sets the phase levels itself, because clkgen's latches sent every operating point
+* through gmin stepping, about 4 s each
+{phase_levels(vdd)}
 
 * integrator and its load
 {sources}

@@ -4,7 +4,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import blocks
 import conversion as cv
+import loop
 import offsets
 import trip
 from modulator import run_statistics
@@ -27,13 +30,19 @@ HOLD_WINDOW = (35e-9, 45e-9)
 INPUT_RESISTANCE = 50
 INTEGRATOR_RESISTANCE = 500
 
-# probe: 3-bit bisection at each comparator's own threshold after the trim, levels at whole
-# steps of 4 mV (first at the threshold itself), so its reach is 12 mV and a trip point is
-# known within 2 mV; the offset limit of 4 mV is a boundary between two of its bins. The
-# levels land within 0.2 mV of their targets at tt and ff but not at ss, where the adder's
-# gain for the outer thresholds differs from the step's (doc/failures/probe_levels_ss.md)
+# probe: 3-bit bisection at each comparator's own threshold after the trim, levels at the
+# threshold, then 4 mV and then 2 or 6 mV off it, so its bins are 2 mV wide and both offset
+# limits (4 and 2 mV) are bin edges; a trip point beyond 6 mV is out of reach and gives no figure
 PROBE_BITS = 3
-PROBE_STEP = 4e-3
+PROBE_STEP = 2e-3
+
+# the adder's gain for the outer thresholds differs from the step's by 3 to 5% at ss
+# (doc/failures/probe_levels_ss.md), so a servo corrects each level in p1, before the latch
+# fires, by the error that the adder output shows against it; its window closes 1.5 ns ahead of
+# the clock's fall, clear of the phase edges, and the correction is held from there to the decision
+SERVO_WINDOW = (6e-9, 48.5e-9)
+SERVO_TAU = 1e-9
+SERVO_EDGE = 1e-9
 SETTLE_CYCLES = 2
 SYNC_CYCLES = 2
 SEARCH_CYCLES = 20
@@ -106,6 +115,11 @@ CAL_BUFFER_WIDTH = 3.36
 
 SOURCES = ["rtl/gemsig_ctrl.sv", "rtl/gemsig_ctrl_cosim.sv", "benches/cal_probe.sv"]
 VVP = "build/cosim/cal_bench.vvp"
+
+
+# model spectrum at -6 dBFS
+MODEL_LEVEL_DBFS = -6.0
+MODEL_POINTS = 65536
 
 
 def environment(name):
@@ -205,6 +219,14 @@ def phase_expression(phase, edges, vdd):
     return "%g * (time < %.10g ? %s : %s)" % (vdd, origin, start, periodic)
 
 
+def window_expression(window, transition):
+    """1 from window[0] to window[1] after every rising clock edge from the first, 0 elsewhere,
+    with tanh edges of the given 10-90% time and no breakpoints."""
+    cycle = "(time - %.10g - %g * floor((time - %.10g) / %g))" % (FIRST_EDGE, PERIOD, FIRST_EDGE, PERIOD)
+    step = lambda at: "0.5 * (1 + tanh((%s - %.6g) / %.6g))" % (cycle, at, transition / TANH_10_90)
+    return "(time < %.10g ? 0 : %s - %s)" % (FIRST_EDGE, step(window[0]), step(window[1]))
+
+
 def phase_deck(sources, vdd):
     lines = []
     for phase in PHASES:
@@ -236,7 +258,7 @@ def deck(header, netlist, root, vdd, plan, sources):
     digital_out = names("d_trim", 5 * COMPARATORS) + ["d_cal", "d_cal_done"] + names("d_dout", 4)
     digital_out += ["d_" + name for name in probe]
     taps = ["v(xq.tap%d)" % k for k in range(COMPARATORS)]
-    waves = ["v(clk)", "v(lat)", "v(cal)", "v(yp)", "v(yn)"]
+    waves = ["v(clk)", "v(lat)", "v(cal)", "v(yp)", "v(yn)", "v(target)"]
     waves += ["v(%s)" % n for n in probe[:2] + index + q] + taps
     waves += ["v(%s)" % n for n in PHASES + ["calo", "calob"]]
     finals = "\n".join("let final_%s = v(%s)[last]" % (n, n) for n in trim)
@@ -256,6 +278,7 @@ def deck(header, netlist, root, vdd, plan, sources):
         for k in range(COMPARATORS))
     gain = plan["gain"]
     hold = [edge(gain) + t for t in HOLD_WINDOW]
+    servo_window = window_expression(SERVO_WINDOW, SERVO_EDGE)
     phase_sources = phase_deck(sources, vdd)
     cal_buffer = inverter("calinv1", "calob", "cal", CAL_BUFFER_WIDTH) + "\n" + inverter("calinv2", "calo", "calob", CAL_BUFFER_WIDTH)
     integrators = "\n".join("r%s cm %s %d" % (node, node, INTEGRATOR_RESISTANCE) for node in ["x1p", "x1n", "x2p", "x2n"])
@@ -290,9 +313,12 @@ vhold hold 0 pwl(0 0 {hold[0]:.6g} 0 {hold[0] + 1e-9:.6g} 1 {hold[1]:.6g} 1 {hol
 shold ydiff held hold 0 sampler
 .model sampler sw(vt=0.5 vh=0.2 ron=100 roff=1e16)
 cheld held 0 1p
-binp inp_source 0 v = {VCM} + 0.5 * (v(gainstep) + ({offered}) * {GAIN_STEP} / max(v(held), 1e-3))
+btarget target 0 v = {offered}
+bservo 0 correction i = v(probe_active) / {vdd} * ({servo_window}) * (v(target) - v(ydiff)) / 1k
+cservo correction 0 {SERVO_TAU / 1e3:g}
+binp inp_source 0 v = {VCM} + 0.5 * (v(gainstep) + (v(target) + v(correction)) * {GAIN_STEP} / max(v(held), 1e-3))
 rinp inp_source inp {INPUT_RESISTANCE}
-binn inn_source 0 v = {VCM} - 0.5 * (v(gainstep) + ({offered}) * {GAIN_STEP} / max(v(held), 1e-3))
+binn inn_source 0 v = {VCM} - 0.5 * (v(gainstep) + (v(target) + v(correction)) * {GAIN_STEP} / max(v(held), 1e-3))
 rinn inn_source inn {INPUT_RESISTANCE}
 
 * integrator outputs held at the common mode
@@ -403,6 +429,8 @@ def probe_offsets(table, vdd, window):
     for bit in range(4):
         selected += offsets.decisions(time, table["v(probe_index%d)" % bit], instants, vdd, "probe_index").astype(int) << bit
     differential = table["v(yp)"] - table["v(yn)"]
+    landed = offsets.sample(time, differential - table["v(target)"], instants[probing] - 1e-9)
+    level_error = float(np.max(np.abs(landed)))
 
     result, thresholds, missed = [], [], []
     for k in range(COMPARATORS):
@@ -420,11 +448,11 @@ def probe_offsets(table, vdd, window):
         except trip.TripError as error:
             result.append(float("nan"))
             missed.append("comparator %d: %s" % (k, error))
-    return np.array(result), np.array(thresholds), missed
+    return np.array(result), np.array(thresholds), missed, level_error
 
 
 def measure(folder, vdd, plan):
-    columns = ["time", "v(clk)", "v(lat)", "v(cal)", "v(yp)", "v(yn)"]
+    columns = ["time", "v(clk)", "v(lat)", "v(cal)", "v(yp)", "v(yn)", "v(target)"]
     columns += ["v(probe_active)", "v(probe_release)"]
     columns += ["v(probe_index%d)" % n for n in range(4)]
     columns += ["v(q%d)" % k for k in range(COMPARATORS)]
@@ -447,7 +475,7 @@ def measure(folder, vdd, plan):
     if cal_cycles > CAL_CYCLE_LIMIT:
         raise cv.MeasureError("calibration took %d cycles" % cal_cycles)
 
-    trimmed, thresholds, missed = probe_offsets(table, vdd, (falls[0], plan["stop"]))
+    trimmed, thresholds, missed, level_error = probe_offsets(table, vdd, (falls[0], plan["stop"]))
     codes = read_codes(os.path.join(folder, "trim.txt"), vdd)
     details = {
         "code": codes,
@@ -455,6 +483,7 @@ def measure(folder, vdd, plan):
         "trimmed_mv": 1e3 * trimmed,
         "untrimmed_mv": untrimmed_mv(1e3 * trimmed, codes),
         "cal_cycles": cal_cycles,
+        "level_error_mv": 1e3 * level_error,
     }
     # keep what was measured before failing, for the record
     if missed:
@@ -469,6 +498,7 @@ def measure(folder, vdd, plan):
         "offset_untrimmed_mv": offset_untrimmed,
         "offset_input_mv": offset / details["gain"],
         "offset_untrimmed_input_mv": offset_untrimmed / details["gain"],
+        "probe_level_error_mv": details["level_error_mv"],
     }
     return figures, details
 
@@ -489,10 +519,25 @@ def write_details(path, details, missed=()):
             handle.write("%d %d %.3f %.3f %.3f\n" % (k, codes[k], details["threshold_mv"][k],
                                                    details["untrimmed_mv"][k], details["trimmed_mv"][k]))
         handle.write("cal_cycles %d\n" % details["cal_cycles"])
+        handle.write("probe_level_error_mv %.3f\n" % details["level_error_mv"])
         if "gain" in details:
             handle.write("gain %.4f\n" % details["gain"])
         for line in missed:
             handle.write(line + "\n")
+
+
+def model_parameters(measured, details, temp):
+    """Model parameters of this corner and draw: the block runs, and the thresholds, untrimmed
+    offsets and trim codes that this run's calibration and probe found."""
+    params = loop.nominal()
+    params.update({name: value for name, value in measured.items() if name != "cpu_s"})
+    params["thresholds_v"] = [1e-3 * value for value in details["threshold_mv"]]
+    params["offsets_v"] = [1e-3 * value for value in details["untrimmed_mv"]]
+    params["trim_codes"] = list(details["code"])
+    params["trim_step_v"] = TRIM_STEP
+    params["ktc_on"] = 1
+    params["temperature_k"] = temp + 273.15
+    return params
 
 
 def clkgen_edges(corner, vdd, temp):
@@ -584,6 +629,17 @@ def main():
     write_details(os.path.join(folder, "offsets.txt"), details)
     if missed:
         sys.exit(missed)
+
+    # the model of this corner and draw, from its own block runs
+    seed = int(float(environment("SIGNOFF_SEED")))
+    try:
+        measured = blocks.measure(header, netlist, root, os.path.join(folder, "blocks"), vdd,
+                                  ["integrators", "adder", "dac"])
+        params = model_parameters(measured, details, temp)
+        figures["sndr_db"] = loop.sndr_db(params, MODEL_LEVEL_DBFS, MODEL_POINTS, seed, os.path.join(folder, "model"))
+    except (cv.MeasureError, loop.ModelError) as error:
+        sys.exit("cal: %s" % error)
+    figures["model_block_cpu_s"] = measured["cpu_s"]
     for name, value in figures.items():
         print("%s = %.4g" % (name, value))
 

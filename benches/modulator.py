@@ -2,7 +2,10 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import blocks
 import conversion as cv
+import loop
 
 PERIOD = 100e-9
 RAMP = 200e-9
@@ -15,9 +18,16 @@ VCM = cv.VCM
 FULL_SCALE = 1.0
 LEVELS = 16
 
-# integ1 stays a schematic here (its extracted netlist costs 36% more CPU a cycle); the ota and
-# settle benches hold the extracted integ1
-LEVELS_SPICE = ["integ1", "integ2", "quantizer", "gemsig"]
+# integ1 is simulated on the leaves that keep their estimated wire loads, not extracted, because
+# its extracted netlist costs 36% more CPU a cycle; the ota and settle benches hold the extracted integ1
+LEVELS_SPICE = ["build/sch/integ1_wired", "spice/integ2", "spice/quantizer", "spice/gemsig"]
+
+
+# dout at the k-th clock edge after CAL falls holds the decision of the loop's cycle k - 1, and
+# cal_done rises one edge after CAL falls, so the averaging window starts at the model's cycle
+# SETTLE_CYCLES + 1
+MODEL_WINDOW_START = SETTLE_CYCLES + 1
+MODEL_CYCLES = MODEL_WINDOW_START + WINDOW_CYCLES
 
 
 def environment(name):
@@ -33,7 +43,7 @@ def vector(prefix, count):
 
 def deck(header, netlist, root, vdd, vin_fs, stop, profile=False):
     vin = vin_fs * FULL_SCALE
-    levels = "\n".join(".include %s/spice/%s.spice" % (root, name) for name in LEVELS_SPICE)
+    levels = "\n".join(".include %s/%s.spice" % (root, name) for name in LEVELS_SPICE)
     trim = vector("trim", 75)
     cmp = vector("cmp", 15)
     dout = vector("dout", 4)
@@ -157,6 +167,28 @@ def measure(table, vdd, vin_fs):
     }
 
 
+def model_parameters(measured, temp):
+    """Model parameters of the trimmed circuit without mismatch, from this corner's block runs."""
+    params = loop.nominal()
+    params.update({name: value for name, value in measured.items() if name != "cpu_s"})
+    # every trip point on its threshold, the trimmed condition without mismatch
+    params["trim_codes"] = [16] * 15
+    params["offsets_v"] = [-0.5 * params["trim_step_v"]] * 15
+    # the transient run has no device noise, so neither has the model here
+    params["ktc_on"] = 0
+    params["ota1_noise_vrms"] = 0.0
+    params["temperature_k"] = temp + 273.15
+    return params
+
+
+def model_mean_fs(params, vin_fs, folder):
+    result = loop.simulate(params, {"dc_fs": vin_fs}, MODEL_CYCLES, 1, folder)
+    codes = result["codes"][MODEL_WINDOW_START:MODEL_WINDOW_START + WINDOW_CYCLES]
+    if codes.size != WINDOW_CYCLES:
+        raise cv.MeasureError("the model gave %d of %d averaging cycles" % (codes.size, WINDOW_CYCLES))
+    return float(cv.output_fs(codes, LEVELS).mean())
+
+
 def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -164,6 +196,10 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     vin_fs = float(environment("SIGNOFF_VIN_FS"))
     root = os.getcwd()
+
+    for name in LEVELS_SPICE:
+        if not os.path.isfile(os.path.join(root, name + ".spice")):
+            sys.exit("modulator: %s.spice is missing; run make netlists" % name)
 
     vvp = os.path.join(root, "build", "cosim", "gemsig_ctrl.vvp")
     if not os.path.isfile(vvp):
@@ -208,6 +244,18 @@ def main():
         figures = measure(table, vdd, vin_fs)
     except cv.MeasureError as error:
         sys.exit("modulator: %s" % error)
+
+    # the model at the same input, with the integrators, adder, ladder and dac units of this corner
+    temp = float(environment("SIGNOFF_TEMP"))
+    try:
+        measured = blocks.measure(header, netlist, root, os.path.join(folder, "blocks"), vdd,
+                                  ["integrators", "adder", "ladder", "dac"])
+        model_fs = model_mean_fs(model_parameters(measured, temp), vin_fs, os.path.join(folder, "model"))
+    except (cv.MeasureError, loop.ModelError) as error:
+        sys.exit("modulator: %s" % error)
+    figures["model_mean_fs"] = model_fs
+    figures["model_gap_pct"] = 100.0 * abs(model_fs - figures["mean_output_fs"])
+    figures["model_block_cpu_s"] = measured["cpu_s"]
 
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))

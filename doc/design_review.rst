@@ -171,6 +171,52 @@ below changed the plan where a fix is given.
      - serious
      - The latch resolves before p2 rises at ss -40 C, or the top-plate reset moves to p2d.
      - trim bench (decision time at ss -40 C), modulator bench at ss
+   * - R20
+     - The model's block runs, if each took an AC run and a short transient of each integrator,
+       would cost 1 to 2 CPU minutes each, 12 to 24 minutes of CI over 39 cal and modulator runs.
+     - serious
+     - One deck per integrator, an operating point and an AC sweep of its loop in p2, with no
+       transient. The block runs and the model cost at most 1 CPU minute in each run, and CI is
+       held to 100 minutes on a fresh clone.
+     - doc/cpu_time.rst (model block runs), CI time in the closing note
+   * - R21
+     - A logic bench whose comparators have a fixed residual offset and no trim input gives the same
+       decision at every trial code, so a search with its bit order swapped still passes.
+     - serious
+     - The model's comparators carry an untrimmed offset and a trim code, move half a step under
+       CAL, and see the adder output and thresholds at VCM while CAL is high. The logic bench draws
+       offsets across 30 mV each way, some within a quarter step of a code boundary, and checks
+       each final code against the nearest.
+     - logic bench (logic_bench), fault sar_bit_order
+   * - R22
+     - The whole-circuit run simulated integ1 on its drawn leaves, which carry no estimated wire
+       loads, and not extracted, so tracking, power and agreement were shown on a circuit with
+       neither.
+     - serious
+     - The modulator bench simulates integ1 on the leaves with their estimated wire loads. One
+       ``make sch`` run with the extracted integ1 at ss and +0.5 FS, outside CI, is recorded.
+     - modulator bench; the recorded extracted run is still listed in signoff/pending
+   * - R23
+     - A slip in the DAC unit's size is written once and scales all sixteen units alike, which only
+       scales the first integrator's gain, so the model's SNDR hardly moves.
+     - serious
+     - The model reads the adder's three branch weights from a short run of the adder cell, and the
+       circuit fault that must move the model draws the adder's x1 branch at 500 fF a side.
+     - model bench (sndr_at_limits), fault adder_x1_branch
+   * - R24
+     - The probe's levels were placed with one gain measured at one step and landed up to 8 mV
+       from their targets at ss, and its 4 mV bins could not tell the 2 mV stretch limit.
+     - serious
+     - Each decision is judged against the adder output that the comparator saw 1 ns before its
+       latch edge, and a servo in the bench places every level at the adder output. Levels at the
+       threshold, then 4 mV and then 2 or 6 mV off it, give bins of 2 mV, with both limits as bin
+       edges. A comparator beyond 6 mV gives no figure and fails.
+     - cal bench (offset, offset_stretch, probe_level_error_mv), tests/test_cal.py
+   * - R25
+     - signoff/integ1.toml defined its own corners and settling row, so nothing locked them.
+     - serious
+     - signoff/integ1.toml includes an unchanged copy of the locked integ1 limits.
+     - ``signoff lock`` and every ``signoff run`` of signoff/integ1.toml
 
 Findings from simulation
 ------------------------

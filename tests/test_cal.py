@@ -87,7 +87,7 @@ def test_adder_gain_garbled(thresholds):
 # instrument does.
 GAIN = 0.2213
 THRESHOLDS_MV = (np.arange(15) - 7) * 125.0 * GAIN
-TRIMMED_MV = np.array([2.0, -5.5, 4.5, -1.5, 6.5, -3.0, 1.0, 11.0, -4.5, 3.5, -9.0, 5.5, -1.0, 2.5, -7.0])
+TRIMMED_MV = np.array([2.0, -5.5, 4.5, -1.5, 5.3, -3.0, 1.0, 5.9, -4.5, 3.5, -2.2, 0.5, -1.0, 2.5, -0.7])
 # half a probe step, plus round-off
 RESOLUTION_MV = 500 * cal.PROBE_STEP + 0.01
 MIDDLE = 1 << (cal.PROBE_BITS - 1)
@@ -98,7 +98,7 @@ FIRE = 52e-9
 
 
 def write_record(folder, plan, trimmed_mv=TRIMMED_MV, stop=None, cal_cycles=22,
-                 probe_bits=cal.PROBE_BITS, cal_high_in_probe=False):
+                 probe_bits=cal.PROBE_BITS, cal_high_in_probe=False, level_error_mv=0.0):
     stop = plan["stop"] if stop is None else stop
     cycles = int(round((plan["stop"] - cal.FIRST_EDGE) / cal.PERIOD))
     release = int(round((plan["release"] - cal.FIRST_EDGE) / cal.PERIOD))
@@ -113,6 +113,7 @@ def write_record(folder, plan, trimmed_mv=TRIMMED_MV, stop=None, cal_cycles=22,
     released = np.where(time >= cal.edge(release) + 1e-9, VDD, 0.0)
     mode = np.where((time >= cal.edge(release) + 1e-9) & (time < cal.edge(cal_fall) + 1e-9), VDD, 0.0)
     differential = np.zeros(time.size)
+    target = np.zeros(time.size)
     active = np.zeros(time.size)
     index = np.zeros((4, time.size))
     outputs = np.zeros((15, time.size))
@@ -130,6 +131,7 @@ def write_record(folder, plan, trimmed_mv=TRIMMED_MV, stop=None, cal_cycles=22,
                 code = (code & ~probe if decision else code) | (probe >> 1)
                 probe >>= 1
             differential[cycle] = 1e-3 * THRESHOLDS_MV[comparator] + (code - MIDDLE) * cal.PROBE_STEP
+            target[cycle] = differential[cycle] - 1e-3 * level_error_mv * (1 if comparator % 2 else -1)
             active[cycle] = VDD
             if cal_high_in_probe:
                 mode[cycle] = VDD
@@ -147,7 +149,7 @@ def write_record(folder, plan, trimmed_mv=TRIMMED_MV, stop=None, cal_cycles=22,
             decision = outputs[comparator][np.searchsorted(time, fire + 4e-9)] > VDD / 2
 
     columns = {"time": time, "v(clk)": clock, "v(lat)": latch, "v(cal)": mode,
-               "v(yp)": 0.9 + differential / 2, "v(yn)": 0.9 - differential / 2,
+               "v(yp)": 0.9 + differential / 2, "v(yn)": 0.9 - differential / 2, "v(target)": target,
                "v(probe_active)": active, "v(probe_release)": released}
     for b in range(4):
         columns["v(probe_index%d)" % b] = index[b]
@@ -194,9 +196,10 @@ def test_measure_known_offsets(record, plan):
     assert details["code"] == CODES
     assert details["gain"] == pytest.approx(GAIN, rel=1e-6)
     assert details["cal_cycles"] == 22
-    assert figures["offset_mv"] == pytest.approx(11.0, abs=RESOLUTION_MV)
-    # comparator 10 ends at code 29, 13.5 steps up, so it started 35.5 mV low
-    assert figures["offset_untrimmed_mv"] == pytest.approx(abs(-9.0 - 1.965 * 13.5), abs=RESOLUTION_MV)
+    assert figures["offset_mv"] == pytest.approx(5.9, abs=RESOLUTION_MV)
+    assert figures["probe_level_error_mv"] == pytest.approx(0.0, abs=1e-6)
+    # comparator 10 ends at code 29, 13.5 steps up, so it started 28.7 mV low
+    assert figures["offset_untrimmed_mv"] == pytest.approx(abs(-2.2 - 1.965 * 13.5), abs=RESOLUTION_MV)
     assert figures["offset_input_mv"] == pytest.approx(figures["offset_mv"] / details["gain"], rel=1e-9)
     assert figures["offset_untrimmed_input_mv"] == pytest.approx(figures["offset_untrimmed_mv"] / details["gain"], rel=1e-9)
 
@@ -204,25 +207,33 @@ def test_measure_known_offsets(record, plan):
 def test_measure_sign(tmp_path, plan):
     write_record(str(tmp_path), plan, trimmed_mv=-TRIMMED_MV)
     _, details = cal.measure(str(tmp_path), VDD, plan)
-    assert details["trimmed_mv"][7] == pytest.approx(-11.0, abs=RESOLUTION_MV)
-    assert details["trimmed_mv"][4] == pytest.approx(-6.5, abs=RESOLUTION_MV)
+    assert details["trimmed_mv"][7] == pytest.approx(-5.9, abs=RESOLUTION_MV)
+    assert details["trimmed_mv"][4] == pytest.approx(-5.3, abs=RESOLUTION_MV)
 
 
+@pytest.mark.parametrize("limit", [4.0, 2.0])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_measure_limit_is_a_bin_boundary(tmp_path, plan, sign):
+def test_measure_limit_is_a_bin_boundary(tmp_path, plan, sign, limit):
     trimmed = np.zeros(15)
-    trimmed[3], trimmed[11] = sign * 3.9, sign * 4.1
+    trimmed[3], trimmed[11] = sign * (limit - 0.1), sign * (limit + 0.1)
     write_record(str(tmp_path), plan, trimmed_mv=trimmed)
     _, details = cal.measure(str(tmp_path), VDD, plan)
-    assert abs(details["trimmed_mv"][3]) < 4.0 < abs(details["trimmed_mv"][11])
+    assert abs(details["trimmed_mv"][3]) < limit < abs(details["trimmed_mv"][11])
     assert np.sign(details["trimmed_mv"][[3, 11]]).tolist() == [sign, sign]
+
+
+@pytest.mark.parametrize("error_mv", [0.3, -0.3])
+def test_measure_level_error(tmp_path, plan, error_mv):
+    write_record(str(tmp_path), plan, level_error_mv=error_mv)
+    figures, _ = cal.measure(str(tmp_path), VDD, plan)
+    assert figures["probe_level_error_mv"] == pytest.approx(abs(error_mv), abs=1e-6)
 
 
 def test_measure_worst_in_either_order(tmp_path, plan):
     write_record(str(tmp_path), plan, trimmed_mv=-TRIMMED_MV[::-1])
     figures, details = cal.measure(str(tmp_path), VDD, plan)
     assert details["trimmed_mv"] == pytest.approx(-TRIMMED_MV[::-1], abs=RESOLUTION_MV)
-    assert figures["offset_mv"] == pytest.approx(11.0, abs=RESOLUTION_MV)
+    assert figures["offset_mv"] == pytest.approx(5.9, abs=RESOLUTION_MV)
 
 
 @pytest.mark.parametrize("codes, trimmed, worst", [([31, 0], [0.0, 0.0], 1.965 * 15.5),
@@ -478,3 +489,12 @@ def test_phase_errors_swapped():
     table["v(p2)"], table["v(p2b)"] = table["v(p2b)"], table["v(p2)"]
     with pytest.raises(MeasureError, match="p2"):
         cal.phase_errors(table, VDD, TT_EDGES, 100e-9, 900e-9)
+
+
+def test_model_parameters_keep_the_probed_trip_points():
+    details = {"threshold_mv": THRESHOLDS_MV, "untrimmed_mv": TRIMMED_MV - 1.965 * (np.array(CODES) - 15.5), "code": CODES}
+    params = cal.model_parameters({"integ1_gain": 700.0, "cpu_s": 30.0}, details, 85.0)
+    assert "cpu_s" not in params and params["integ1_gain"] == 700.0
+    trips = np.array(params["thresholds_v"]) + np.array(params["offsets_v"]) + (np.array(params["trim_codes"]) - 15.5) * params["trim_step_v"]
+    assert trips == pytest.approx(1e-3 * (THRESHOLDS_MV + TRIMMED_MV), abs=1e-9)
+    assert params["ktc_on"] == 1 and params["temperature_k"] == pytest.approx(358.15)

@@ -115,3 +115,25 @@ def test_run_statistics_missing_or_garbled():
         mod.run_statistics(RUSAGE.replace("= 3465", "= many"))
     with pytest.raises(cv.MeasureError):
         mod.run_statistics("")
+
+
+def test_model_parameters_put_every_trip_point_on_its_threshold():
+    measured = {"integ1_gain": 800.0, "adder_weights": [0.18, 0.36, 0.18], "cpu_s": 12.0}
+    params = mod.model_parameters(measured, -40.0)
+    assert "cpu_s" not in params
+    assert params["integ1_gain"] == 800.0 and params["adder_weights"] == [0.18, 0.36, 0.18]
+    trips = [offset + (code - 15.5) * params["trim_step_v"] for offset, code in zip(params["offsets_v"], params["trim_codes"])]
+    assert trips == pytest.approx([0.0] * 15, abs=1e-12)
+    assert params["ktc_on"] == 0 and params["ota1_noise_vrms"] == 0.0
+    assert params["temperature_k"] == pytest.approx(233.15)
+
+
+@pytest.mark.parametrize("vin_fs", [-0.5, 0.25])
+def test_model_mean_of_the_ideal_loop(tmp_path, vin_fs):
+    params = mod.model_parameters({}, 27.0)
+    assert mod.model_mean_fs(params, vin_fs, str(tmp_path)) == pytest.approx(vin_fs, abs=1e-9)
+
+
+def test_model_mean_follows_an_input_offset(tmp_path):
+    params = mod.model_parameters({"integ1_offset_v": 0.01}, 27.0)
+    assert mod.model_mean_fs(params, 0.0, str(tmp_path)) == pytest.approx(0.01, abs=2e-3)

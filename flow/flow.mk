@@ -1,0 +1,6 @@
+PYTHON ?= python3
+
+.PHONY: flow
+
+flow:
+	$(PYTHON) flow/flow.py build/flow
