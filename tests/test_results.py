@@ -48,3 +48,10 @@ def test_report_without_spec(tmp_path):
     (tmp_path / "report.json").write_text('{"checks": {}}')
     with pytest.raises(SystemExit):
         results.read_errors(str(tmp_path))
+
+
+def test_sources():
+    assert results.sources({"figure": "cal.sndr_db"}, ["schematic", "schematic"]) == "model"
+    assert results.sources({"figure": "modulator.model_gap_pct"}, ["schematic"]) == "model against schematic"
+    assert results.sources({"figure": "ota.gain1_db"}, ["layout", "schematic"]) == "extracted, schematic"
+    assert results.sources({"figure": "cal.sndr_db"}, []) == ""

@@ -65,13 +65,15 @@ make test                                  # netlists, cosim build, layout, unit
 make ext                                   # magic drc, netgen lvs and extraction of integ1, then its ota and settle benches
 make profile CORNER=ss VIN=0.25            # CPU time, time points and iterations of the first 20 cycles of the modulator run
 make crossed                               # the short benches at the crossed corners of benches/crossed.toml, outside CI
+make model                                 # model SNDR against input level and over ten mismatch draws, 64k-point spectra, plots in doc/
+make flow                                  # the stock OpenROAD flow of gemsig_ctrl into build/flow, with its slack and violations
 ```
 
 `make cal SEEDS=10` runs the quantizer's calibration over fixed mismatch seeds at every corner and prints comparator offsets before and after trim. CORNER is one of tt, ss and ff.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic and netgen with the SKY130 PDK under PDK_ROOT, KLayout's Python module (for the layout picture), Python 3 with numpy and pytest, and `signoff`, the sign-off command that judges every row of the specification. Only `SIGNOFF PASS` on the last line of `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which `make test` prints.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic and netgen with the SKY130 PDK under PDK_ROOT, KLayout's Python module (for the layout picture), OpenROAD-flow-scripts under FLOW_HOME with its Yosys and OpenROAD (for gemsig_ctrl's flow), Python 3 with numpy and pytest, matplotlib (for the plots of `make model`), and `signoff`, the sign-off command that judges every row of the specification. Only `SIGNOFF PASS` on the last line of `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which `make test` prints.
 
 ## Tree
 
@@ -80,6 +82,8 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic and net
 | cells/ | xschem leaf cells and their symbols |
 | spice/ | the SPICE levels integ1, integ2, quantizer and gemsig |
 | rtl/ | gemsig_ctrl, its cosim wrapper and their make rules |
+| model/ | the real-number SystemVerilog model of the loop, its Python driver, the spectrum code and `make model` |
+| flow/ | the OpenROAD flow configuration, constraints and script of gemsig_ctrl |
 | benches/ | ngspice decks and bench commands with their measurement code |
 | layout/ | the Magic Tcl script that draws integ1, its check script and the netgen setup |
 | signoff/ | the signoff configuration, the copy of the locked limits, and the pending list |

@@ -64,7 +64,30 @@ While rst_n is low, CAL is high and every trim code is 10000. CAL shorts the add
 
 ## Offset measurement
 
-The cal bench drives the quantizer through the real adder cell, with u from a bench source through 50 ohm and x1 and x2 held at VCM through 500 ohm. A bench instrument (benches/cal_probe.sv) releases gemsig_ctrl's reset, lets the search run, steps u once to measure the adder's gain in that run, and then bisects the trip point of each comparator at its own threshold with three decisions, on levels at whole steps of 4 mV from the threshold (a reach of 12 mV, a trip point known within 2 mV, and the 4 mV limit on a boundary between two bins, at tt and ff; at ss the levels land up to 8 mV from their targets, doc/failures/probe_levels_ss.md). It takes the comparators from the centre outwards, so the outer threshold nodes have settled after CAL. The trip point is read at the adder output and the threshold from the tap pair, so the offset is at the quantizer input. The untrimmed offset is not probed. It is taken back from the trimmed offset and the code that the search chose, at the design step. clkgen is not simulated in this bench. Its phases come from bench sources with the edge times and rates that clkgen gives at each corner, and the time step is held under 0.2 ns while the comparators decide, because the simulator's own step control decided near-balanced comparators by its step (doc/failures/array_decision_time_step.md).
+The cal bench drives the quantizer through the real adder cell, with u from a bench source through 50 ohm and x1 and x2 held at VCM through 500 ohm. A bench instrument (benches/cal_probe.sv) releases gemsig_ctrl's reset, lets the search run, steps u once to measure the adder's gain in that run, and then bisects the trip point of each comparator at its own threshold with three decisions, at the threshold, then 4 mV and then 2 or 6 mV off it. The bins are therefore 2 mV wide, both offset limits (4 and 2 mV) are bin edges, and a trip point further than 6 mV from its threshold is out of reach and gives no figure. A bench servo places each level at the adder output during p1, because the adder's gain at ss differs for the outer thresholds from the one that the step measures (doc/failures/probe_levels_ss.md). Each decision is judged against the adder output that the comparator saw 1 ns before its latch edge, and the bench prints the largest distance between that output and its target (probe_level_error_mv). The comparators are taken from the centre outwards, so the outer threshold nodes have settled after CAL. The trip point is read at the adder output and the threshold from the tap pair, so the offset is at the quantizer input. The untrimmed offset is not probed. It is taken back from the trimmed offset and the code that the search chose, at the design step. clkgen is not simulated in this bench. Its phases come from bench sources with the edge times and rates that clkgen gives at each corner, and the time step is held under 0.2 ns while the comparators decide, because the simulator's own step control decided near-balanced comparators by its step (doc/failures/array_decision_time_step.md).
+
+## Model
+
+The real-number model (model/gemsig_model.sv, run in Icarus) has one module for each block of the loop, joined as in spice/gemsig.spice. Each clock cycle does what the circuit does in p1 and p2. The integrators follow the switched-capacitor integrator model of Malcovati et al., "Behavioral modeling of switched-capacitor sigma-delta modulators" (IEEE Transactions on Circuits and Systems I, 2003), with leak and gain error from the OTA's loaded DC gain, linear settling over p2, slew and output clipping. The adder applies its three measured branch weights, the comparators trip at their ladder threshold plus their untrimmed offset plus (c - 15.5) trim steps (half a step lower under CAL), and the sixteen DAC units carry their own capacitances. kT/C noise of 1 pF a side in both phases comes from a seeded generator. OTA1's own noise enters as an estimate from a .noise run of its loop in p2, because ngspice has no periodic noise analysis. model/spectrum.py takes a 65,536-point Blackman-Harris spectrum and computes the SNDR in the 200 kHz band, with DC and the signal's bins left out of the noise.
+
+Every parameter comes from block runs that the same bench run makes at the same corner and draw (benches/blocks.py), so no bench reads another's results.
+
+| Parameter | Block run | Used by |
+|---|---|---|
+| OTA gain, loop time constant, slew rate, output swing, input offset | operating point and AC loop gain of each integrator in p2 with its real load, no transient | cal, modulator |
+| OTA1 noise per sample (estimate) | .noise of the first integrator's loop in p2 | cal |
+| adder branch weights | AC of the adder cell in p1 on the quantizer | cal, modulator, model |
+| ladder thresholds | operating point of the quantizer's taps | modulator, model; the cal bench uses the taps it sampled |
+| DAC unit capacitances | AC current of each of the sixteen dac_unit cells | cal, modulator, model |
+| comparator offsets and trim codes | the cal bench's own search and probe | cal |
+
+The cal bench prints sndr_db at -6 dBFS for its corner and draw. The modulator bench prints model_gap_pct, the distance between the model's 128-cycle mean and the transistors' at the same DC input and over the same window, with the model trimmed and noiseless as the transient run is. The model bench measures the adder, ladder and DAC units of one draw and runs the model with every other block at its specification limit (OTA1 gain 50 dB, settling to 0.1% in 40 ns, residual offsets of 4 mV with alternating signs), for the project's own row sndr_at_limits.
+
+`make model` sweeps the input from -80 to 0 dBFS and runs ten capacitor-mismatch draws at -6 dBFS, with every block at its limit. Its figures and plots are in doc/model_record.md, made by model/plots.py. The loop overloads at 0 dBFS, because the top quantizer level is 15/16 of full scale, so the usable input ends below 0 dBFS (74.8 dB at -1 dBFS in that record).
+
+## Calibration logic
+
+gemsig_ctrl goes through the PDK's stock OpenROAD flow on sky130hd (flow/flow.py, flow/config.mk, flow/constraint.sdc). The constraints take CLK at 100 ns, the comparator outputs arriving 45 to 50 ns before the rising edge, rst_n as an asynchronous input with its recovery checked, and the outputs settled 10 ns after the edge into 10 fF. The routed design is timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate, on its extracted parasitics.
 
 ## Results
 

@@ -26,6 +26,20 @@ are up to 13 mV wide, and the 4 mV limit is no longer a bin edge.
 
 ## Fix
 
-Not made yet. The levels must be placed at the adder output itself, for example by measuring the
-adder's response at each comparator's threshold, or by correcting each level with the error of the
-one before it. Until then the offset figures at ss carry the width of their brackets.
+A servo in the cal bench now places each level at the adder output. In p1, from 6 ns after the
+rising clock edge to 1.5 ns before its fall, a bench current into a 1 pF capacitor integrates the
+difference between the level's target and the adder output (time constant 1 ns), and that
+correction is added to the input that the bench offers. It is held from the end of the window to
+the decision. Each decision is still judged against the adder output that the comparator saw 1 ns
+before its latch edge, and the bench prints the largest difference between that output and its
+target as probe_level_error_mv.
+
+The probe's levels moved from steps of 4 mV to steps of 2 mV (the threshold, then 4 mV and then 2 or
+6 mV off it), so its bins are 2 mV wide and both offset limits, 4 and 2 mV, are bin edges.
+
+At ss seeds 1 and 2 (`signoff sim signoff/gemsig.toml cal --corner ss --samples 2`, commit 86596ed's
+bench) the levels landed within 0.64 and 0.62 mV of their targets, against up to 8.2 mV before. What
+is left comes from a slow part of the adder output's response to u, which moves the output by
+a few tenths of a millivolt from the end of the servo's window to the decision, and from the
+servo's own lag. A bin edge can therefore sit up to about 0.6 mV from its nominal place at ss, and
+the README gives the largest such error of every run.
