@@ -34,7 +34,7 @@ NOISE_SWEEP = (1e4, 3e9, 5)
 LOAD_READ_BELOW = 10.0
 
 # adder: bench sources of u, x1 and x2, as in the cal bench
-ADDER_FREQUENCY = 1e6
+ADDER_FREQUENCY = 1e5
 MAX_PHASE = 0.03
 INPUT_RESISTANCE = 50
 INTEGRATOR_RESISTANCE = 500
@@ -488,8 +488,9 @@ def branch_weight(table, branch):
     if abs(driven[0]) == 0:
         raise cv.MeasureError("branch %s was not driven" % branch)
     ratio = complex(output[0] / driven[0])
-    # the switches' resistance (ss, cold) and the open reset switches' leakage (ff, hot) turn the
-    # ratio by up to about 20 mrad; its magnitude then errs by the square, so 30 mrad keeps it in 0.05%
+    # the u and x2 switches' resistance at ss and cold turned the ratio by up to 34 mrad at 1 MHz
+    # and moved its magnitude by 0.14%, so the runs are at 100 kHz, where that is 3.4 mrad; the open
+    # reset switches' leakage at ff and hot, which grows as the frequency falls, gave 0.05 mrad there
     if not ratio.real > 0 or abs(cmath.phase(ratio)) > MAX_PHASE:
         raise cv.MeasureError("branch %s gives %s, not a capacitive divider" % (branch, ratio))
     return abs(ratio)

@@ -1096,3 +1096,39 @@ The 30 cal runs took 243 CPU minutes together by the bench's own count, 8.1 each
 each of ngspice's analysis time, against 10.5 minutes of analysis time in the run of commit e17ccc3.
 The whole run is 6% shorter than that one. The differential CAL short added no devices, and the probe has
 the same three decisions a comparator.
+
+Model block runs
+----------------
+
+The cal and modulator benches run the model's block runs (benches/blocks.py) and the model after
+their transient, and the model bench runs the adder, ladder and DAC parts and the model alone. The
+CPU seconds below were counted by blocks.py for each part's ngspice run, through
+``signoff sim`` of a private configuration whose command bench calls ``blocks.measure`` with every
+part (commit 86596ed's blocks.py), while up to four other simulations ran.
+
+.. list-table:: CPU seconds of the block runs without mismatch
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+   * - integ1 loop (operating point, offset sweep, two AC runs, .noise)
+     - 5.5
+     - 5.9
+   * - integ2 loop
+     - 0.8
+     - 0.8
+   * - adder weights and ladder taps (operating point, three AC runs)
+     - 9.2
+     - 9.6
+   * - sixteen DAC units (one AC run)
+     - 1.7
+     - 2.7
+   * - all four
+     - 17.2
+     - 18.9
+
+Before the integrator decks set their phase levels with bench sources, clkgen's latches sent each
+of their operating points through gmin stepping, and the integ1 deck alone took about 30 s
+(doc/failures/block_run_gmin_stepping.md). A 65,536-point model run at -6 dBFS with kT/C takes 5 to 8
+CPU s in vvp, and the modulator bench's 145-cycle model run well under 1 s.

@@ -226,3 +226,64 @@ ff_highrc 85 C, 1.987 mV, 13 uV (0.65%) under the limit.
 Not run at the crossings: the cal bench (the array through the adder, about 9 CPU minutes a seed)
 and the modulator bench (about 45 CPU minutes a run). clkgen has no bench of its own, and its phases
 were checked at the crossings only through the benches above.
+
+Adder, ladder and DAC units in the model
+----------------------------------------
+
+The model bench (the adder's branch weights on the quantizer, the ladder's thresholds and the sixteen
+DAC units of one draw, then the model at -6 dBFS with every other block at its specification limit)
+was run at every crossing with two mismatch draws, on commit 86596ed's benches, with
+`signoff sim benches/crossed.toml model --corner CROSSING --at temp=T`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Temperature
+     - g (draw 1)
+     - Threshold spacing (mV, draws 1 and 2)
+     - SNDR (dB, draws 1 and 2)
+   * - ss_hv
+     - -40 C
+     - 0.1818
+     - 21.80, 21.51
+     - 75.76, 74.24
+   * - ff_lv
+     - 85 C
+     - 0.1700
+     - 21.76, 21.47
+     - 73.12, 70.73
+   * - ss_lowrc
+     - -40 C
+     - 0.1687
+     - 21.71, 21.40
+     - 72.25, 70.35
+   * - ss_lowrc
+     - 85 C
+     - 0.1694
+     - 21.72, 21.43
+     - 72.74, 70.57
+   * - ff_highrc
+     - -40 C
+     - 0.1822
+     - 21.85, 21.56
+     - 75.58, 73.86
+   * - ff_highrc
+     - 85 C
+     - 0.1828
+     - 21.85, 21.57
+     - 76.00, 74.15
+
+Every point meets the 64 dB of sndr_at_limits. With low MIM capacitance g falls to about 0.169,
+because the comparators' input capacitance does not scale with the MIM, while the ladder's spacing
+stays put, so the quantizer's gain falls by about 4% and the SNDR by 2 to 4 dB against the points
+with high capacitance. None of these is kept as a row. The cal and modulator benches were not run at
+the crossings, because the cal bench's phase sources hold clkgen's edges at the three locked corners
+only.
+
+What failed at the crossings
+----------------------------
+
+Over all the crossings, the one miss was the first rebuilt comparator's largest trim step at
+ff_highrc 85 C (2.152 mV against 2 mV), which came from the trim bench's truncation tolerance and
+was mended in trim_step attempt 3. Every other block and row held at every crossing that was run.
