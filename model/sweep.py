@@ -3,6 +3,7 @@ import json
 import multiprocessing
 import os
 import resource
+import subprocess
 import sys
 
 import numpy as np
@@ -90,6 +91,18 @@ def run_case(case):
     return outcome
 
 
+def source_commit():
+    """Short hash of the checkout, marked when the model's own files differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=loop.ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "model", "rtl"], cwd=loop.ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (no git checkout)"
+    return commit + (" with uncommitted changes to model/ or rtl/" if changed else "")
+
+
 def main(argv):
     try:
         options = arguments(argv)
@@ -100,7 +113,7 @@ def main(argv):
         return 0
 
     command = (f"make model POINTS={options.points} DRAWS={options.draws} "
-               f"MODEL_JOBS={options.jobs} MODEL_SEED={options.seed}")
+               f"MODEL_JOBS={options.jobs} MODEL_SEED={options.seed} on commit {source_commit()}")
     out = os.path.join(loop.ROOT, "build", "model")
     limits = loop.at_limits()
     draws = [mismatched(limits, draw, options.seed) for draw in range(1, options.draws + 1)]
