@@ -1,6 +1,6 @@
 # Model record
 
-These figures come from the real-number model, made by `make model POINTS=65536 DRAWS=10 MODEL_JOBS=2 MODEL_SEED=1` (model/sweep.py, then model/plots.py, which writes this page and the plots beside it). Each run has 65536 points after 64 cycles of warm-up.
+These figures come from the real-number model, made by `make model POINTS=65536 DRAWS=10 MODEL_JOBS=2 MODEL_SEED=1 on commit 89066ba` (model/sweep.py, then model/plots.py, which writes this page and the plots beside it). Each run has 65536 points after 64 cycles of warm-up.
 
 The loop runs with nominal capacitors and every other block at the specification's limits: OTA1 gain 316.2 V/V, settling to 0.1% in 40 ns (a time constant of 5.79 ns over the 45 ns of p2), comparator trip points 4 mV off their thresholds with alternating signs, and kT/C of 1 pF a side at 300.15 K. The draws add the kit's MIM mismatch (0.47%/sqrt(W L in um^2) for each instance) to the sixteen DAC units and the adder's three branches.
 
