@@ -1132,3 +1132,40 @@ Before the integrator decks set their phase levels with bench sources, clkgen's 
 of their operating points through gmin stepping, and the integ1 deck alone took about 30 s
 (doc/failures/block_run_gmin_stepping.md). A 65,536-point model run at -6 dBFS with kT/C takes 5 to 8
 CPU s in vvp, and the modulator bench's 145-cycle model run well under 1 s.
+
+CI record of commit 86596ed
+---------------------------
+
+``bash .ci/run`` on a fresh clone of commit 86596ed (the model in the cal and modulator benches, the
+model bench, the flow and all four planted faults), with an empty HOME and shared/ beside it, took
+5,469 s (91.2 minutes) on this machine's 8 cores with little else running, within the 100-minute
+budget. The times below are the modification times of each bench's logs, counted from the start of
+``.ci/run``.
+
+.. list-table:: Parts of the fresh-clone run of commit 86596ed
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - Ended after
+   * - build, unit tests and logic tests
+     -
+     - about 1 minute
+   * - cal, 10 seeds at 3 corners
+     - 30
+     - 43 minutes
+   * - trim, 9 points
+     - 9
+     - 38 minutes
+   * - modulator, 3 inputs at 3 corners
+     - 9
+     - 76 to 86 minutes
+   * - ota, settle, logic, model (10 draws at tt) and flow
+     - 9, 9, 1, 10 and 1
+     - 87 minutes (the flow: 296 s of wall time, 410 CPU s)
+   * - the three planted faults of gemsig, then integ1's configuration
+     - 3
+     - 91 minutes
+
+The model's block runs took 13 to 25 CPU s in each modulator run and 17 to 30 CPU s in each cal run,
+and the model itself 5 to 8 CPU s in a cal run, inside the minute that the budget allows each run.

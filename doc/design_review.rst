@@ -268,5 +268,14 @@ the plan. Each has a failure note under doc/failures with its cause and fix.
      - The budget of 20 CPU minutes a modulator run is less than half of what the first cut cost on
        this machine, and the device and option levers give at most a tenth.
      - serious
-     - None found within the planned quantizer. CI time stays in signoff/pending.
-     - doc/attempts/cpu_budget.rst, CI time in each closing note
+     - None found within the planned quantizer. The CI budget became 100 minutes with the model
+       (R20), and the fresh-clone run of commit 86596ed took 91 minutes.
+     - doc/attempts/cpu_budget.rst, doc/cpu_time.rst
+   * - F7
+     - At ss and -40 C the adder's u and x2 branches turned the ratio of a 1 MHz weight run by up to
+       34 mrad, a time constant of about 5 ns in the u branch, so the model's block run refused
+       two draws and read the u weight 0.14% low.
+     - minor
+     - The weight runs are at 100 kHz. The u branch's switch resistance that the time constant
+       points to is larger than the input switches' 1 kohm target and has not been looked into.
+     - cal and model benches at ss, adder_weight_frequency.md

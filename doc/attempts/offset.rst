@@ -278,3 +278,37 @@ prints no figure. At ss the probe's levels landed up to 8 mV from their targets
 (doc/failures/probe_levels_ss.md), so the ss figures are midpoints of brackets up to 13 mV wide,
 and the row cannot be judged there until the levels are placed at the adder output.
 
+
+Probe repair after attempt 4
+----------------------------
+
+This is a repair of the bench, not a fifth attempt on the circuit, which is that of attempt 4. A
+bench servo now places each probe level at the adder output, each decision is judged against the
+adder output that the comparator saw 1 ns before its latch edge, and the levels sit at the
+threshold, then 4 mV and then 2 or 6 mV off it, so the bins are 2 mV wide and both the 4 mV limit and
+the 2 mV stretch limit are bin edges (doc/failures/probe_levels_ss.md). A figure is the middle of its
+bin, so 1, 3 and 5 mV stand for the bins from 0 to 2, 2 to 4 and 4 to 6 mV. The fresh-clone
+``bash .ci/run`` of commit 86596ed gave:
+
+.. list-table:: Worst offset after trim of each seed, mV, and the largest level error of the run
+   :header-rows: 1
+
+   * - Corner
+     - Worst offset, seeds 1 to 10
+     - Largest level error
+   * - tt
+     - 1.03, 1.08, 4.98, 3.02, 1.03, 2.99, 1.05, 3.02, 2.98, 1.04
+     - 0.07 mV
+   * - ss
+     - 1.21, 3.02, out of reach, 3.18, no figure, 2.97, 3.11, 3.06, 2.91, no figure
+     - 0.86 mV
+   * - ff
+     - 1.01, 3.02, 3.01, 3.01, 3.01, 1.02, 1.05, 3.01, 3.01, 1.05
+     - 0.04 mV
+
+Comparator 0 of tt seed 3 lies between 4 and 6 mV, and comparator 0 of ss seed 3 more than 6.9 mV
+below its threshold, out of the probe's reach. ss seeds 5 and 10 gave no figure in that run because
+the model's adder block run refused their weights (doc/failures/adder_weight_frequency.md), not
+because of the probe. Every other seed holds all fifteen comparators within 4 mV, and ten seeds (tt
+1, 2, 5, 7 and 10, ss 1, ff 1, 6, 7 and 10) hold them within 2 mV. At ss a bin edge can sit up to 0.86 mV from
+its nominal place, because the levels land that far from their targets there.
