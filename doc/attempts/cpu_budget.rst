@@ -80,3 +80,11 @@ CPU seconds a cycle. The same first cut took 14.4 CPU seconds a cycle on this ma
 budget asks for less than half of what the first cut itself cost here. The CI time is therefore out
 of reach for the planned quantizer in ngspice at one thread a run, and the row stays on
 signoff/pending with the time of the last fresh-clone run.
+
+Revised budget
+--------------
+
+The plan's budget for the whole of CI became 100 minutes on 8 cores once the model, the flow and all
+four planted faults were added, with at most 1 CPU minute for the model in each cal or modulator
+run. The fresh-clone run of commit 86596ed met it in 91.2 minutes (doc/cpu_time.rst). The 45-minute
+budget above stays out of reach for the reasons given.
