@@ -312,3 +312,7 @@ the model's adder block run refused their weights (doc/failures/adder_weight_fre
 because of the probe. Every other seed holds all fifteen comparators within 4 mV, and ten seeds (tt
 1, 2, 5, 7 and 10, ss 1, ff 1, 6, 7 and 10) hold them within 2 mV. At ss a bin edge can sit up to 0.86 mV from
 its nominal place, because the levels land that far from their targets there.
+
+The fresh-clone run of commit 89066ba, with the adder's block run mended, gave the same figure at
+every seed that the run above measured, and 2.98 mV at ss seed 5 and 1.16 mV at ss seed 10, so 28
+of the 30 draws hold all fifteen comparators within 4 mV.
