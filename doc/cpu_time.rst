@@ -1169,3 +1169,13 @@ budget. The times below are the modification times of each bench's logs, counted
 
 The model's block runs took 13 to 25 CPU s in each modulator run and 17 to 30 CPU s in each cal run,
 and the model itself 5 to 8 CPU s in a cal run, inside the minute that the budget allows each run.
+
+CI record of commit 89066ba
+---------------------------
+
+``bash .ci/run`` on a fresh clone of commit 89066ba (the adder's weight runs at 100 kHz, otherwise
+the benches of commit 86596ed) took 5,759 s (96.0 minutes) on the same machine, within the
+100-minute budget, and ended SIGNOFF OPEN for gemsig and SIGNOFF PASS for integ1. The gemsig spec
+check took 5,527 s and its three planted faults 190 s. A ``make model`` run of 3 CPU minutes shared
+the machine near its start. The run is 5% longer than that of commit 86596ed, and that difference
+was not traced further.
