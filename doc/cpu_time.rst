@@ -1178,4 +1178,8 @@ the benches of commit 86596ed) took 5,759 s (96.0 minutes) on the same machine, 
 100-minute budget, and ended SIGNOFF OPEN for gemsig and SIGNOFF PASS for integ1. The gemsig spec
 check took 5,527 s and its three planted faults 190 s. A ``make model`` run of 3 CPU minutes shared
 the machine near its start. The run is 5% longer than that of commit 86596ed, and that difference
-was not traced further.
+was not traced further. The CPU time was counted for the cal runs only: 15,564 CPU s (259 minutes)
+of ngspice in the 29 cal runs that finished, by the bench's own count, and 686 CPU s (11 minutes) of
+model block runs in them. The modulator runs print their CPU time only in a profile run, so their
+share of this run was not counted; the nine ran together for about 50 minutes at 87 to 89% of a
+core each.
