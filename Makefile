@@ -20,7 +20,7 @@ CORNERS := tt ss ff
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 EXT_POINTS := tt:27 ss:-40 ff:85
 
-.PHONY: all netlists tools layout ext sch profile cal test unit signoff crossed
+.PHONY: all netlists tools layout ext sch check-corner check-sch check-cal profile cal test unit signoff crossed
 
 all: netlists cosim layout build/model/gemsig_model.vvp
 
@@ -67,33 +67,56 @@ build/layout/integ1.gds: layout/integ1.tcl
 # drc and lvs with magic and netgen, then the ota and settle benches on the extracted integ1
 ext: netlists layout
 	@mkdir -p build/ext
+	@echo "ext: stage 1 of 4, magic drc and extraction of integ1"
 	$(MAGIC) layout/check.tcl </dev/null >build/ext/check.log 2>&1 || { tail -20 build/ext/check.log >&2; exit 1; }
 	@grep '^drc_errors = ' build/ext/check.log
 	@grep -q '^drc_errors = 0$$' build/ext/check.log || { echo "integ1 fails drc, see build/ext/check.log" >&2; exit 1; }
+	@echo "ext: stage 2 of 4, netgen lvs of integ1"
 	cat $(DRAWN_LEAVES:%=build/sch/%_drawn.spice) spice/integ1.spice >build/ext/schematic.spice
 	cd build/ext && netgen -batch lvs "integ1.spice integ1_flat" "schematic.spice integ1" ../../layout/netgen_setup.tcl lvs.out >netgen.log 2>&1
 	@grep -q 'Circuits match uniquely' build/ext/lvs.out || { echo "integ1 fails lvs, see build/ext/lvs.out" >&2; exit 1; }
 	@echo "lvs = match"
+	@echo "ext: stage 3 of 4, signoff's extraction of integ1"
 	signoff extract signoff/integ1.toml integ1
 	@TIMEFORMAT='cpu time %U s (user) + %S s (system)'; \
 	for point in $(EXT_POINTS); do corner=$${point%%:*}; temp=$${point##*:}; \
+	  echo "ext: stage 4 of 4, ota and settle benches on the extracted integ1, corner $$corner at $$temp C"; \
 	  time signoff sim signoff/gemsig.toml ota --corner $$corner --at temp=$$temp --out build/ext/ota-$$corner || exit 1; \
 	  time signoff sim signoff/integ1.toml settle --corner $$corner --at temp=$$temp --out build/ext/settle-$$corner || exit 1; \
 	done
 
+INTEG1 ?= schematic
+SCH_CONFIG_schematic := signoff/gemsig.toml
+SCH_CONFIG_extracted := benches/extracted.toml
+
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown CORNER '$(CORNER)', use one of: $(CORNERS)" >&2; exit 1;; esac
 
-sch: check-corner all
-	signoff sim signoff/gemsig.toml modulator --corner $(CORNER) --at vdd=$(VDD) --at temp=$(T) --at vin_fs=$(VIN) --out build/sch-run
+check-sch: check-corner
+	@$(PYTHON) benches/inputs.py sch --vdd '$(VDD)' --temp '$(T)' --vin '$(VIN)' --integ1 '$(INTEG1)'
+
+# INTEG1=extracted runs the whole modulator on the extracted integ1 (benches/extracted.toml),
+# which CI leaves out for its CPU time
+sch: check-sch all
+	@echo "sch: corner $(CORNER), VDD $(VDD) V, T $(T) C, input $(VIN) FS, integ1 $(INTEG1)"
+	@echo "sch: stage 1 of 1, modulator from power-up (calibration, DC input, 128-cycle mean), then its block runs and the model"
+	@TIMEFORMAT='sch: cpu time %U s (user) + %S s (system), wall %R s'; \
+	time signoff sim $(SCH_CONFIG_$(INTEG1)) modulator --corner $(CORNER) --at vdd=$(VDD) --at temp=$(T) --at vin_fs=$(VIN) --out build/sch-run/$(INTEG1)
 
 # cost of the first CYCLES clock cycles of the modulator run
 profile: check-corner all
 	signoff sim signoff/gemsig.toml modulator --corner $(CORNER) --at vin_fs=$(VIN) --at cycles=$(CYCLES) --out build/profile-run
 
-cal: all
-	@for corner in $(CORNERS); do \
-	  signoff sim signoff/gemsig.toml cal --corner $$corner --samples $(SEEDS) -j $(JOBS) --out build/cal-run/$$corner || exit 1; done
+check-cal:
+	@$(PYTHON) benches/inputs.py cal --seeds '$(SEEDS)'
+
+# signoff runs no mismatch sample or at least two, so SEEDS=1 runs seeds 1 and 2
+cal: check-cal all
+	@samples=$$(( 10#$(SEEDS) < 2 ? 2 : 10#$(SEEDS) )); \
+	test $$samples = $$(( 10#$(SEEDS) )) || echo "cal: signoff runs at least two seeds, so seeds 1 to $$samples are run"; \
+	count=0; for corner in $(CORNERS); do count=$$((count + 1)); \
+	  echo "cal: corner $$corner ($$count of $(words $(CORNERS))), seeds 1 to $$samples on $(JOBS) jobs, stage: calibration, offset probe, block runs and model"; \
+	  signoff sim signoff/gemsig.toml cal --corner $$corner --samples $$samples -j $(JOBS) --out build/cal-run/$$corner || exit 1; done
 
 unit:
 	$(PYTHON) -m pytest -q tests

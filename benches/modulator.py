@@ -1,4 +1,6 @@
+import argparse
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -19,8 +21,10 @@ FULL_SCALE = 1.0
 LEVELS = 16
 
 # integ1 is simulated on the leaves that keep their estimated wire loads, not extracted, because
-# its extracted netlist costs 36% more CPU a cycle; the ota and settle benches hold the extracted integ1
-LEVELS_SPICE = ["build/sch/integ1_wired", "spice/integ2", "spice/quantizer", "spice/gemsig"]
+# its extracted netlist costs 36% more CPU a cycle; the ota and settle benches hold the extracted integ1,
+# and benches/extracted.toml puts it in this bench through signoff's netlist
+INTEG1_WIRED = "build/sch/integ1_wired"
+LEVELS_ABOVE = ["spice/integ2", "spice/quantizer", "spice/gemsig"]
 
 
 # dout at the k-th clock edge after CAL falls holds the decision of the loop's cycle k - 1, and
@@ -41,9 +45,20 @@ def vector(prefix, count):
     return " ".join("%s%d" % (prefix, index) for index in range(count))
 
 
-def deck(header, netlist, root, vdd, vin_fs, stop, profile=False):
+def levels_spice(integ1):
+    if integ1 == "extracted":
+        return list(LEVELS_ABOVE)
+    return [INTEG1_WIRED] + LEVELS_ABOVE
+
+
+def netlist_has_integ1(path):
+    with open(path) as handle:
+        return any(re.match(r"\.subckt\s+integ1\s", line, re.IGNORECASE) for line in handle)
+
+
+def deck(header, netlist, root, vdd, vin_fs, stop, profile=False, integ1="wired"):
     vin = vin_fs * FULL_SCALE
-    levels = "\n".join(".include %s/%s.spice" % (root, name) for name in LEVELS_SPICE)
+    levels = "\n".join(".include %s/%s.spice" % (root, name) for name in levels_spice(integ1))
     trim = vector("trim", 75)
     cmp = vector("cmp", 15)
     dout = vector("dout", 4)
@@ -190,6 +205,11 @@ def model_mean_fs(params, vin_fs, folder):
 
 
 def main():
+    parser = argparse.ArgumentParser(prog="modulator")
+    parser.add_argument("--integ1", choices=["wired", "extracted"], default="wired",
+                        help="integ1 on its leaves with wire loads, or extracted from signoff's netlist")
+    options = parser.parse_args()
+
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     folder = environment("SIGNOFF_DIR")
@@ -197,9 +217,14 @@ def main():
     vin_fs = float(environment("SIGNOFF_VIN_FS"))
     root = os.getcwd()
 
-    for name in LEVELS_SPICE:
+    for name in levels_spice(options.integ1):
         if not os.path.isfile(os.path.join(root, name + ".spice")):
             sys.exit("modulator: %s.spice is missing; run make netlists" % name)
+    has_integ1 = netlist_has_integ1(netlist)
+    if options.integ1 == "extracted" and not has_integ1:
+        sys.exit("modulator: signoff's netlist holds no integ1; the extracted run needs integ1 in the bench's cells")
+    if options.integ1 == "wired" and has_integ1:
+        sys.exit("modulator: signoff's netlist already holds integ1, which would clash with %s" % INTEG1_WIRED)
 
     vvp = os.path.join(root, "build", "cosim", "gemsig_ctrl.vvp")
     if not os.path.isfile(vvp):
@@ -215,7 +240,7 @@ def main():
     stop = RAMP + int(float(cycles)) * PERIOD if profile else longest_stop()
     path = os.path.join(folder, "modulator.sp")
     with open(path, "w") as handle:
-        handle.write(deck(header, netlist, root, vdd, vin_fs, stop, profile))
+        handle.write(deck(header, netlist, root, vdd, vin_fs, stop, profile, options.integ1))
 
     stdout, log, cpu = cv.run_ngspice(folder, "modulator.sp", "modulator")
 
@@ -253,6 +278,7 @@ def main():
         model_fs = model_mean_fs(model_parameters(measured, temp), vin_fs, os.path.join(folder, "model"))
     except (cv.MeasureError, loop.ModelError) as error:
         sys.exit("modulator: %s" % error)
+    figures["transient_cpu_s"] = cpu
     figures["model_mean_fs"] = model_fs
     figures["model_gap_pct"] = 100.0 * abs(model_fs - figures["mean_output_fs"])
     figures["model_block_cpu_s"] = measured["cpu_s"]

@@ -49,7 +49,15 @@ def main():
     box = layout.top_cell().dbbox()
     height = 1400
     width = int(height * box.width() / box.height()) + 1
-    view.zoom_box(box.enlarged(2.0, 2.0))
+    # the footer is a ruler label below the cell; a dollar sign would start an expression in it
+    note = lay.Annotation()
+    note.p1 = note.p2 = db.DPoint(box.left, box.bottom - 12.0)
+    note.fmt = "make layout, then doc/integ1_png.py (KLayout)"
+    note.style = lay.Annotation.StyleLine
+    note.outline = lay.Annotation.OutlineDiag
+    note.xlabel_xalign = lay.Annotation.AlignLeft
+    view.insert_annotation(note)
+    view.zoom_box(db.DBox(box.left - 2.0, box.bottom - 20.0, box.right + 2.0, box.top + 2.0))
     view.save_image(PNG, width, height)
 
 

@@ -1,10 +1,14 @@
 import argparse
+import concurrent.futures
 import json
 import multiprocessing
 import os
 import resource
+import shutil
 import subprocess
 import sys
+import threading
+import time
 
 import numpy as np
 
@@ -23,6 +27,11 @@ ADDER_UNITS = [1, 2, 1]
 
 LIMIT_DB = 64.0
 STRETCH_DB = 72.0
+
+CORNERS = ["tt", "ss", "ff"]
+CORNER_CONFIG = "model/corners.toml"
+CORNER_BENCH = "level"
+CORNER_SOURCES = ["model", "rtl", "benches", "spice", "cells"]
 
 
 class ArgumentError(Exception):
@@ -47,6 +56,8 @@ def arguments(argv):
     parser.add_argument("--jobs", default="2")
     parser.add_argument("--seed", default="1")
     parser.add_argument("--check", action="store_true", help="check the arguments and stop")
+    parser.add_argument("--corners", action="store_true",
+                        help="run the level bench of %s at each corner instead" % CORNER_CONFIG)
     options = parser.parse_args(argv)
     options.points = whole("POINTS", options.points, 4096, 1 << 22)
     options.draws = whole("DRAWS", options.draws, 1, 1000)
@@ -91,16 +102,91 @@ def run_case(case):
     return outcome
 
 
-def source_commit():
-    """Short hash of the checkout, marked when the model's own files differ from it."""
+def source_commit(sources=("model", "rtl")):
+    """Short hash of the checkout, marked when the files that the run reads differ from it."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=loop.ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", "model", "rtl"], cwd=loop.ROOT,
+        changed = subprocess.run(["git", "status", "--porcelain", "--"] + list(sources), cwd=loop.ROOT,
                                  capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown (no git checkout)"
-    return commit + (" with uncommitted changes to model/ or rtl/" if changed else "")
+    folders = [source + "/" for source in sources]
+    named = folders[0] if len(folders) == 1 else ", ".join(folders[:-1]) + " or " + folders[-1]
+    return commit + (f" with uncommitted changes to {named}" if changed else "")
+
+
+def corner_command(corner):
+    return ["signoff", "sim", CORNER_CONFIG, CORNER_BENCH, "--corner", corner,
+            "--out", os.path.join("build", "model", "corners", corner)]
+
+
+def corner_run(folder, corner):
+    """The folder of signoff's run at corner without mismatch, under --out folder."""
+    return os.path.join(folder, "spec", CORNER_BENCH, corner)
+
+
+def follow(path, process, lock, corner):
+    """Echo the bench's log as it grows, until process ends, each line under its corner."""
+    printed = 0
+    while True:
+        ended = process.poll() is not None
+        if os.path.isfile(path):
+            with open(path) as handle:
+                lines = handle.read().split("\n")
+            # the last piece may be a line still being written
+            complete = lines if ended else lines[:-1]
+            with lock:
+                for line in complete[printed:]:
+                    if line:
+                        print(line if line.startswith(corner + ": ") else f"{corner}: {line}", flush=True)
+            printed = max(printed, len(complete))
+        if ended:
+            return
+        time.sleep(2)
+
+
+def run_corner(corner, lock):
+    command = corner_command(corner)
+    folder = os.path.join(loop.ROOT, "build", "model", "corners", corner)
+    shutil.rmtree(folder, ignore_errors=True)
+    with lock:
+        print(f"model at corner {corner}: block runs on transistors, then {len(LEVELS_DBFS)} levels "
+              f"({' '.join(command)})", flush=True)
+    start = time.monotonic()
+    with open(folder + ".log", "w") as log:
+        try:
+            process = subprocess.Popen(command, cwd=loop.ROOT, stdout=log, stderr=subprocess.STDOUT)
+        except OSError as error:
+            return {"command": " ".join(command), "exit": None, "error": f"cannot run signoff: {error}"}
+        follow(os.path.join(corner_run(folder, corner), "command.log"), process, lock, corner)
+    outcome = {"command": " ".join(command), "exit": process.returncode, "wall_s": time.monotonic() - start}
+    with open(folder + ".log") as log, lock:
+        for line in log.read().splitlines():
+            print(f"{corner}: {line}", flush=True)
+    return outcome
+
+
+def corners_main(options):
+    out = os.path.join(loop.ROOT, "build", "model", "corners")
+    os.makedirs(out, exist_ok=True)
+    record = os.path.join(out, "runs.json")
+    if os.path.exists(record):
+        os.unlink(record)
+    runs = {"command": f"make model MODEL_JOBS={options.jobs} on commit {source_commit(CORNER_SOURCES)}",
+            "corners": {}}
+    lock = threading.Lock()
+    with concurrent.futures.ThreadPoolExecutor(min(options.jobs, len(CORNERS))) as pool:
+        outcomes = pool.map(lambda corner: run_corner(corner, lock), CORNERS)
+        runs["corners"] = dict(zip(CORNERS, outcomes))
+    with open(record, "w") as handle:
+        json.dump(runs, handle, indent=1)
+
+    # a failed corner stays in the record and the plots, and model/plots.py then fails
+    for corner, outcome in runs["corners"].items():
+        state = "ran" if outcome["exit"] == 0 else f"failed ({outcome.get('error') or 'exit %s' % outcome['exit']})"
+        print(f"corner {corner}: {state}, see build/model/corners/{corner}.log")
+    return 0
 
 
 def main(argv):
@@ -111,6 +197,8 @@ def main(argv):
         return 2
     if options.check:
         return 0
+    if options.corners:
+        return corners_main(options)
 
     command = (f"make model POINTS={options.points} DRAWS={options.draws} "
                f"MODEL_JOBS={options.jobs} MODEL_SEED={options.seed} on commit {source_commit()}")

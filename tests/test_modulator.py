@@ -137,3 +137,26 @@ def test_model_mean_of_the_ideal_loop(tmp_path, vin_fs):
 def test_model_mean_follows_an_input_offset(tmp_path):
     params = mod.model_parameters({"integ1_offset_v": 0.01}, 27.0)
     assert mod.model_mean_fs(params, 0.0, str(tmp_path)) == pytest.approx(0.01, abs=2e-3)
+
+
+def test_integ1_views(tmp_path):
+    assert mod.levels_spice("wired")[0] == mod.INTEG1_WIRED
+    assert mod.INTEG1_WIRED not in mod.levels_spice("extracted")
+    assert mod.levels_spice("extracted") == mod.LEVELS_ABOVE
+
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* cells\n.subckt dac_unit a b\n.ends\n.SUBCKT integ1 vinp vinn\n.ends\n")
+    leaves = tmp_path / "leaves.spice"
+    leaves.write_text(".subckt integ1_wired a\n.ends\n.subckt integ2 a b\n.ends\n")
+    assert mod.netlist_has_integ1(str(extracted))
+    assert not mod.netlist_has_integ1(str(leaves))
+    with pytest.raises(OSError):
+        mod.netlist_has_integ1(str(tmp_path / "missing.spice"))
+
+
+def test_deck_includes_integ1_once():
+    wired = mod.deck("/h.spice", "/n.spice", "/root", 1.8, 0.5, 1e-6)
+    extracted = mod.deck("/h.spice", "/n.spice", "/root", 1.8, 0.5, 1e-6, integ1="extracted")
+    assert ".include /root/build/sch/integ1_wired.spice" in wired
+    assert "integ1_wired" not in extracted
+    assert ".include /root/spice/gemsig.spice" in extracted

@@ -306,8 +306,8 @@ bin, so 1, 3 and 5 mV stand for the bins from 0 to 2, 2 to 4 and 4 to 6 mV. The 
      - 1.01, 3.02, 3.01, 3.01, 3.01, 1.02, 1.05, 3.01, 3.01, 1.05
      - 0.04 mV
 
-Comparator 0 of tt seed 3 lies between 4 and 6 mV, and comparator 0 of ss seed 3 more than 6.9 mV
-below its threshold, out of the probe's reach. ss seeds 5 and 10 gave no figure in that run because
+Comparator 0 of tt seed 3 lies between 4 and 6 mV, and comparator 0 of ss seed 3 more than 5.8 mV
+below its threshold (the lowest level that the probe reached), out of its reach. ss seeds 5 and 10 gave no figure in that run because
 the model's adder block run refused their weights (doc/failures/adder_weight_frequency.md), not
 because of the probe. Every other seed holds all fifteen comparators within 4 mV, and ten seeds (tt
 1, 2, 5, 7 and 10, ss 1, ff 1, 6, 7 and 10) hold them within 2 mV. At ss a bin edge can sit up to 0.86 mV from

@@ -54,7 +54,7 @@ worst figure's distance from the limit (negative where the row is unmet).
 
 In gemsig the ota and settle benches simulate the extracted integ1 (its layout key) with the other blocks as schematics, and signoff marks such a row schematic; signoff/integ1.toml judges settling on integ1 alone, extracted. The modulator bench simulates integ1 from its schematic on the leaves that keep their estimated wire loads, because the extracted netlist costs 36% more CPU a cycle. The rows marked model come from the real-number model (model/), whose parameters come from block runs that the same bench run makes at the same corner and draw (benches/blocks.py, doc/datasheet.md).
 
-The offset probe places its levels at the adder output through a bench servo and judges each decision against the adder output that the comparator saw, with bins of 2 mV, so both offset limits are bin edges and a figure is the middle of its bin (1, 3 or 5 mV). In the run above the levels landed within 0.07 mV of their targets at tt and ff and within 0.86 mV at ss. The offset row misses at two comparators of 450: comparator 0 of tt seed 3 lies between 4 and 6 mV, and comparator 0 of ss seed 3 more than 6.9 mV below its threshold, beyond the probe's reach, so that cal run stops before its model and neither offset nor sndr has a figure there (Attempts on offset, probe repair after attempt 4). Every other draw holds all fifteen comparators within 4 mV. The model's SNDR at -6 dBFS over the other 29 draws is 69.5 to 75.9 dB, above the 64 dB limit, and below the 72 dB stretch at some draws. The project's own row sndr_at_limits holds the adder, ladder and DAC units of ten draws on transistors with every other block at its specification limit.
+The offset probe places its levels at the adder output through a bench servo and judges each decision against the adder output that the comparator saw, with bins of 2 mV, so both offset limits are bin edges and a figure is the middle of its bin (1, 3 or 5 mV). In the run above the levels landed within 0.07 mV of their targets at tt and ff and within 0.86 mV at ss. The offset row misses at two comparators of 450: comparator 0 of tt seed 3 lies between 4 and 6 mV, and comparator 0 of ss seed 3 more than 5.8 mV below its threshold (the lowest level that its probe reached), beyond its reach, so that cal run stops before its model and neither offset nor sndr has a figure there (Attempts on offset, probe repair after attempt 4). Every other draw holds all fifteen comparators within 4 mV. The model's SNDR at -6 dBFS over the other 29 draws is 69.5 to 75.9 dB, above the 64 dB limit, and below the 72 dB stretch at some draws. The project's own row sndr_at_limits holds the adder, ladder and DAC units of ten draws on transistors with every other block at its specification limit.
 
 The quantizer is the rebuilt one: a cascoded differential-difference preamplifier ahead of each StrongARM latch, trimmed on its sampled threshold nodes by banks of MIM units on two rails that the ladder switches (doc/datasheet.md). The first integrator is drawn by layout/integ1.tcl (doc/integ1_layout.md), passes Magic's DRC and netgen's LVS, and is judged on its extracted netlist by the ota and settle benches and by signoff/integ1.toml. The whole modulator converts from power-up on transistors with gemsig_ctrl in the loop through ngspice's d_cosim. gemsig_ctrl goes through the PDK's stock OpenROAD flow on sky130hd (flow/), and its logic bench runs the calibration against the model's trim-aware comparators. Four planted faults are caught in CI: a cascode bias that leaves OTA1 short of gain (ota1_gain), the adder's x1 branch drawn at 500 fF (sndr_at_limits), the SAR's bit order swapped (logic_bench) and a bottom-plate short in integ1's layout (LVS). signoff/pending lists every row that is not met, with its reason.
 
@@ -63,14 +63,16 @@ The quantizer is the rebuilt one: a cascoded differential-difference preamplifie
 ```
 make sch CORNER=tt VDD=1.8 T=27 VIN=0.25   # whole modulator from reset at one corner, prints the averaged output code
 make test                                  # netlists, cosim build, layout, unit tests, logic tests and signoff run of every configuration
+make cal SEEDS=10                          # calibration over fixed mismatch seeds at every corner, offsets before and after trim
 make ext                                   # magic drc, netgen lvs and extraction of integ1, then its ota and settle benches
+make model                                 # model SNDR against input level (at the limits and at each corner), ten mismatch draws, plots in doc/
+make sch CORNER=ss VDD=1.71 T=-40 VIN=0.5 INTEG1=extracted   # the same run on the extracted integ1, outside CI
 make profile CORNER=ss VIN=0.25            # CPU time, time points and iterations of the first 20 cycles of the modulator run
 make crossed                               # the short benches at the crossed corners of benches/crossed.toml, outside CI
-make model                                 # model SNDR against input level and over ten mismatch draws, 64k-point spectra, plots in doc/
 make flow                                  # the stock OpenROAD flow of gemsig_ctrl into build/flow, with its slack and violations
 ```
 
-`make cal SEEDS=10` runs the quantizer's calibration over fixed mismatch seeds at every corner and prints comparator offsets before and after trim. CORNER is one of tt, ss and ff.
+CORNER is one of tt, ss and ff. `make sch` refuses a supply outside 1.71 to 1.89 V, a temperature outside -40 to 85 C, an input beyond 1 FS either way and an INTEG1 other than schematic or extracted, and `make cal` a SEEDS that is not a positive count, before anything is built or simulated. signoff runs either no mismatch sample or at least two, so `make cal SEEDS=1` runs seeds 1 and 2 and says so. Each long run prints its corner, seeds and stage as it starts them, and `make sch` its CPU time at the end.
 
 ## Tools
 
