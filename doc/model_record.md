@@ -1,6 +1,6 @@
 # Model record
 
-These figures come from the real-number model, made by `make model POINTS=65536 DRAWS=10 MODEL_JOBS=2 MODEL_SEED=1 on commit f87ab3d with uncommitted changes to model/ or rtl/` (model/sweep.py, then model/plots.py, which writes this page and the plots beside it). Each run has 65536 points after 64 cycles of warm-up.
+These figures come from the real-number model, made by `make model POINTS=65536 DRAWS=10 MODEL_JOBS=2 MODEL_SEED=1 on commit 731649d` (model/sweep.py, then model/plots.py, which writes this page and the plots beside it). Each run has 65536 points after 64 cycles of warm-up.
 
 The loop runs with nominal capacitors and every other block at the specification's limits: OTA1 gain 316.2 V/V, settling to 0.1% in 40 ns (a time constant of 5.79 ns over the 45 ns of p2), comparator trip points 4 mV off their thresholds with alternating signs, and kT/C of 1 pF a side at 300.15 K. The draws add the kit's MIM mismatch (0.47%/sqrt(W L in um^2) for each instance) to the sixteen DAC units and the adder's three branches.
 
@@ -38,7 +38,7 @@ Runs that failed: none.
 
 ## Corners
 
-The level sweep is repeated at the specification's corners with the model's parameters measured on transistors at each corner, made by `make model MODEL_JOBS=2 on commit f87ab3d with uncommitted changes to model/, rtl/, benches/, spice/ or cells/` through `signoff sim model/corners.toml level --corner CORNER` (model/corner_bench.py). The block runs (benches/blocks.py) measure, without mismatch, both integrators (OTA gain, loop time constant, slew, swing, offset and the OTA1 noise estimate), the adder's branch weights, the ladder's thresholds and the sixteen DAC units. The model then runs at each level with 65536 points, seed 1 and kT/C at the corner's temperature. The comparators have no offset before trim, and the model runs the calibration itself (gemsig_ctrl against the model) to choose their codes. It chose code 15 for every comparator at every corner and level, which leaves each trip point half a trim step (0.98 mV) below its threshold, because an offset of exactly zero sits on the boundary between two codes.
+The level sweep is repeated at the specification's corners with the model's parameters measured on transistors at each corner, made by `make model MODEL_JOBS=2 on commit 731649d` through `signoff sim model/corners.toml level --corner CORNER` (model/corner_bench.py). The block runs (benches/blocks.py) measure, without mismatch, both integrators (OTA gain, loop time constant, slew, swing, offset and the OTA1 noise estimate), the adder's branch weights, the ladder's thresholds and the sixteen DAC units. The model then runs at each level with 65536 points, seed 1 and kT/C at the corner's temperature. The comparators have no offset before trim, and the model runs the calibration itself (gemsig_ctrl against the model) to choose their codes. It chose code 15 for every comparator at every corner and level, which leaves each trip point half a trim step (0.98 mV) below its threshold, because an offset of exactly zero sits on the boundary between two codes.
 
 | Input level (dBFS) | tt (dB) | ss (dB) | ff (dB) |
 |---|---|---|---|
@@ -57,9 +57,9 @@ The level sweep is repeated at the specification's corners with the model's para
 
 | Corner | Supply and temperature | SNDR at -6 dBFS (dB) | Peak SNDR (dB) | Block runs CPU (s) | Model CPU (s) | Wall time (s) | Result |
 |---|---|---|---|---|---|---|---|
-| tt | 1.8 V, 27 C | 74.8 | 78.7 at -1 dBFS | 19 | 86 | 112 | ran |
-| ss | 1.71 V, -40 C | 75.6 | 79.7 at -3 dBFS | 19 | 86 | 112 | ran |
-| ff | 1.89 V, 85 C | 73.5 | 78.5 at -1 dBFS | 24 | 78 | 108 | ran |
+| tt | 1.8 V, 27 C | 74.8 | 78.7 at -1 dBFS | 21 | 87 | 114 | ran |
+| ss | 1.71 V, -40 C | 75.6 | 79.7 at -3 dBFS | 20 | 94 | 120 | ran |
+| ff | 1.89 V, 85 C | 73.5 | 78.5 at -1 dBFS | 27 | 82 | 118 | ran |
 
 | Corner | OTA1 gain (V/V) | OTA1 loop time constant (ns) | OTA1 slew (V/us) | OTA1 swing (V) | OTA1 noise (uV rms) | Adder u weight | Mean DAC unit (fF) |
 |---|---|---|---|---|---|---|---|
