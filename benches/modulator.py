@@ -51,9 +51,34 @@ def levels_spice(integ1):
     return [INTEG1_WIRED] + LEVELS_ABOVE
 
 
+INTEG1_START = re.compile(r"\.subckt\s+integ1\s", re.IGNORECASE)
+SUBCKT_END = re.compile(r"\.ends\b", re.IGNORECASE)
+
+
 def netlist_has_integ1(path):
     with open(path) as handle:
-        return any(re.match(r"\.subckt\s+integ1\s", line, re.IGNORECASE) for line in handle)
+        return any(INTEG1_START.match(line) for line in handle)
+
+
+def without_integ1(source, target):
+    """Copy of a netlist without its integ1 subcircuit, for block runs that probe integ1's devices by
+    their schematic names, which the extracted netlist renumbers."""
+    kept, inside, removed = [], False, 0
+    with open(source) as handle:
+        for line in handle:
+            if not inside and INTEG1_START.match(line):
+                inside, removed = True, removed + 1
+            elif inside and SUBCKT_END.match(line):
+                inside = False
+            elif not inside:
+                kept.append(line)
+    if inside:
+        raise cv.MeasureError("the integ1 subcircuit in %s has no .ends" % source)
+    if removed != 1:
+        raise cv.MeasureError("%s holds %d integ1 subcircuits, not one" % (source, removed))
+    with open(target, "w") as handle:
+        handle.writelines(kept)
+    return target
 
 
 def deck(header, netlist, root, vdd, vin_fs, stop, profile=False, integ1="wired"):
@@ -272,8 +297,13 @@ def main():
 
     # the model at the same input, with the integrators, adder, ladder and dac units of this corner
     temp = float(environment("SIGNOFF_TEMP"))
+    # the model's block runs take integ1 on its leaves with wire loads, also when the transient
+    # above ran the extracted integ1
     try:
-        measured = blocks.measure(header, netlist, root, os.path.join(folder, "blocks"), vdd,
+        block_netlist = netlist
+        if options.integ1 == "extracted":
+            block_netlist = without_integ1(netlist, os.path.join(folder, "cells_without_integ1.spice"))
+        measured = blocks.measure(header, block_netlist, root, os.path.join(folder, "blocks"), vdd,
                                   ["integrators", "adder", "ladder", "dac"])
         model_fs = model_mean_fs(model_parameters(measured, temp), vin_fs, os.path.join(folder, "model"))
     except (cv.MeasureError, loop.ModelError) as error:

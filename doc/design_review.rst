@@ -142,8 +142,10 @@ below changed the plan where a fix is given.
        about 4.8 mV in all.
      - serious
      - Reallocated: half a step 1.0 mV, systematic ratio 0.15% (0.3 mV), random ratio σ 0.3%
-       (about 1.35 mV, worst of 20), sampling and coupling 0.5 mV, 3.15 mV in all.
-     - cal bench (offset), datasheet budget table
+       (about 1.35 mV, worst of 20), sampling and coupling 0.5 mV, 3.15 mV in all. Fitted to the cal
+       bench's draws, the random ratio is σ 0.76% to 1.01%, three times its share, and the total
+       5.4 to 6.1 mV (doc/failures/random_gain_ratio.md). The offset row stays pending.
+     - cal bench (offset), datasheet budget table (benches/offset_budget.py)
    * - R16
      - The CPU budget had no basis. 12 minutes for 175 cycles is 4.1 s a cycle against the 6.6 s
        measured, before the revision adds devices, and the first cut's CI took 82 minutes.
@@ -279,3 +281,12 @@ the plan. Each has a failure note under doc/failures with its cause and fix.
      - The weight runs are at 100 kHz. The u branch's switch resistance that the time constant
        points to is larger than the input switches' 1 kohm target and has not been looked into.
      - cal and model benches at ss, adder_weight_frequency.md
+   * - F8
+     - Fitted to the cal bench's 30 draws, the random error that grows with the threshold (the
+       preamplifier's signal-to-threshold gain ratio, and any sampling error that follows the tap) is
+       σ 0.76% to 1.01%, against the 0.3% of R15, so the outer comparators reach 3 to 5 mV after a
+       trim at VCM.
+     - serious
+     - None made. A further attempt must first measure the ratio of one comparator over mismatch
+       seeds at its outermost threshold, then size the pairs and their tail mirrors for it.
+     - cal bench (offset, pending), datasheet budget table, random_gain_ratio.md

@@ -160,3 +160,23 @@ def test_deck_includes_integ1_once():
     assert ".include /root/build/sch/integ1_wired.spice" in wired
     assert "integ1_wired" not in extracted
     assert ".include /root/spice/gemsig.spice" in extracted
+
+
+def test_without_integ1(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text("* cells\n.subckt integ1 a b\nX0 a b c sky130_fd_pr__nfet_01v8\nCw1 a b 1f\n.ends integ1\n"
+                      ".subckt integ2 a b\nR1 a b 1k\n.ends integ2\n")
+    target = mod.without_integ1(str(source), str(tmp_path / "out.spice"))
+    text = open(target).read()
+    assert "integ1" not in text and "X0" not in text
+    assert ".subckt integ2 a b\nR1 a b 1k\n.ends integ2\n" in text
+
+    source.write_text(".subckt integ2 a b\n.ends\n")
+    with pytest.raises(cv.MeasureError, match="0 integ1"):
+        mod.without_integ1(str(source), str(tmp_path / "out.spice"))
+    source.write_text(".subckt integ1 a b\nX0 a b\n")
+    with pytest.raises(cv.MeasureError, match="no .ends"):
+        mod.without_integ1(str(source), str(tmp_path / "out.spice"))
+    source.write_text(".subckt integ1 a\n.ends\n.SUBCKT integ1 b\n.ends\n")
+    with pytest.raises(cv.MeasureError, match="2 integ1"):
+        mod.without_integ1(str(source), str(tmp_path / "out.spice"))
