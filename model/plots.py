@@ -82,15 +82,19 @@ def finite(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def read_corner(path):
-    """One corner's results from the level bench, checked; raises CornerError when missing or garbled."""
+def load_json(path, what):
     try:
         with open(path) as handle:
-            results = json.load(handle)
+            return json.load(handle)
     except OSError as error:
-        raise CornerError(f"no corner result: {error}") from None
+        raise CornerError(f"no {what}: {error}") from None
     except ValueError as error:
-        raise CornerError(f"garbled corner result {path}: {error}") from None
+        raise CornerError(f"garbled {what} {path}: {error}") from None
+
+
+def read_corner(path):
+    """One corner's results from the level bench, checked; raises CornerError when missing or garbled."""
+    results = load_json(path, "corner result")
     if not isinstance(results, dict) or not isinstance(results.get("levels"), list):
         raise CornerError(f"garbled corner result {path}: no list of levels")
     if not finite(results.get("vdd")) or not finite(results.get("temp")):
@@ -118,13 +122,7 @@ def read_corner(path):
 
 def read_runs(path):
     """The command and each corner's exit record that model/sweep.py --corners wrote."""
-    try:
-        with open(path) as handle:
-            runs = json.load(handle)
-    except OSError as error:
-        raise CornerError(f"no record of the corner runs: {error}") from None
-    except ValueError as error:
-        raise CornerError(f"garbled record of the corner runs {path}: {error}") from None
+    runs = load_json(path, "record of the corner runs")
     if (not isinstance(runs, dict) or not isinstance(runs.get("command"), str)
             or not isinstance(runs.get("corners"), dict)
             or not all(isinstance(entry, dict) for entry in runs["corners"].values())):

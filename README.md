@@ -21,15 +21,18 @@ GEMSIG is a self-calibrating second-order switched-capacitor sigma-delta modulat
 
 Figures from fresh-clone `bash .ci/run` (`make test`) of commit 89066ba on 2026-12-21, 5,759 s on 8 cores. The typical column is the worst figure at tt, the corners column the worst over
 every corner, temperature, input and mismatch sample that the row names, and the margin is that
-worst figure's distance from the limit (negative where the row is unmet).
+worst figure's distance from the limit (negative where the row is unmet). Where some runs of a row
+gave no figure, signoff judges none, and the figures of the runs that gave one are shown with their count.
+
+Rows of the specification:
 
 | Configuration | Row | Limit | Unit | Typical | Corners | Margin | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| gemsig | sndr | at least 64 | dB |  |  |  |  | no figure, 1 of 30 runs gave no value, pending |
-| gemsig | sndr_stretch | at least 72 | dB |  |  |  |  | stretch, not measured |
-| gemsig | offset | at most 4 | mV |  |  |  |  | no figure, 1 of 30 runs gave no value, pending |
-| gemsig | offset_stretch | at most 2 | mV |  |  |  |  | stretch, not measured |
-| gemsig | offset_untrimmed | printed | mV |  |  |  |  | stretch, not measured |
+| gemsig | sndr | at least 64 | dB | 72.23 (10 runs) | 69.53 (29 of 30 runs) | 5.53 (29 of 30 runs) | model | no figure, 1 of 30 runs gave no value, pending |
+| gemsig | sndr_stretch | at least 72 | dB | 72.23 (10 runs) | 69.53 (29 of 30 runs) |  | model | stretch, printed from the runs that gave a figure |
+| gemsig | offset | at most 4 | mV | 4.978 (10 runs) | 4.978 (29 of 30 runs) | -0.978 (29 of 30 runs) | schematic | no figure, 1 of 30 runs gave no value, pending |
+| gemsig | offset_stretch | at most 2 | mV | 4.978 (10 runs) | 4.978 (29 of 30 runs) |  | schematic | stretch, printed from the runs that gave a figure |
+| gemsig | offset_untrimmed | printed | mV | 13.83 (10 runs) | 15.79 (29 of 30 runs) |  | schematic | stretch, printed from the runs that gave a figure |
 | gemsig | trim_range | at least 30 | mV | 30.41 | 30.13 | 0.134 | schematic | met |
 | gemsig | trim_step | at most 2 | mV | 1.969 | 1.982 | 0.0175 | schematic | met |
 | gemsig | tracking_tt | at most 1 | %FS | 0.293 | 0.293 | 0.707 | schematic | met |
@@ -47,8 +50,13 @@ worst figure's distance from the limit (negative where the row is unmet).
 | gemsig | flow_setup | at least 0 | ns | 6.662 | 6.662 | 6.66 | configured | met |
 | gemsig | flow_hold | at least 0 | ns | 0.1332 | 0.1332 | 0.133 | configured | met |
 | gemsig | flow_route | at most 0 | count | 0 | 0 | 0 | configured | met |
-| gemsig | sndr_at_limits | at least 64 | dB | 71.56 | 71.56 | 7.56 | model | met |
 | integ1 | settling | at most 40 | ns | 26.23 | 29 | 11 | extracted | met |
+
+The project's own rows:
+
+| Configuration | Row | Limit | Unit | Typical | Corners | Margin | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| gemsig | sndr_at_limits | at least 64 | dB | 71.56 | 71.56 | 7.56 | model | met |
 
 <!-- end of results -->
 

@@ -112,7 +112,20 @@ The project's own rows:
 
 Two rows of the specification are not met. The offset row misses at two comparators of 450. Comparator 0 of tt seed 3 lies between 4 and 6 mV, and comparator 0 of ss seed 3 more than 5.8 mV below its threshold, beyond the probe's reach (Attempts on offset, probe repair after attempt 4). That cal run then stops before its model, so the sndr row has no figure there, although the other 29 draws give at least 69.5 dB. The largest term of the residual offset is the random gain ratio of the preamplifier's two pairs (see Quantizer). The stretch rows are printed from the runs that gave a figure.
 
-EXTRACTED_SECTION
+## Whole circuit with the extracted integ1
+
+CI simulates the whole modulator with integ1 on its leaves with estimated wire loads, because the extracted integ1 costs 36% more CPU a cycle. `make sch INTEG1=extracted` runs the same bench on the extracted integ1 (benches/extracted.toml), with every other block as its schematic. It was run once at ss, 1.71 V, -40 C and +0.5 FS, beside the schematic run at the same point, both on commit 731649d and on one core each at the same time.
+
+| Figure | integ1 with wire loads | integ1 extracted |
+|---|---|---|
+| Averaged output code (128 cycles) | 11.516 | 11.539 |
+| Mean output | +0.50195 FS | +0.50488 FS |
+| Tracking error | 0.195 %FS | 0.488 %FS |
+| Calibration | 22 cycles | 22 cycles |
+| Power from VDD | 1.350 mW | 1.433 mW |
+| CPU time of the transient | 2,904 s | 3,778 s (total of the make sch run) |
+
+The extracted run on commit 731649d finished its transient but stopped in the model's block runs (doc/failures/extracted_block_runs.md), so its figures above were read from its stored transient by the bench's own measure function, and it printed no model figure. The rerun after the fix is recorded in signoff/pending until it has been made.
 
 ## Main curves
 

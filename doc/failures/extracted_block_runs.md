@@ -19,4 +19,4 @@ In the extracted run the modulator bench writes a copy of signoff's netlist with
 integ1 for the block runs, which then take integ1 on its leaves with wire loads, as in CI. The
 model's parameters therefore come from the schematic, and the transient from the extracted layout.
 tests/test_modulator.py checks the copy. A run of the block runs alone on the stored netlist of the
-failed run gave the same parameters as the schematic run at ss.
+failed run gave the same parameters as the block runs of `make model` at ss (doc/model_record.md).
