@@ -1183,3 +1183,18 @@ of ngspice in the 29 cal runs that finished, by the bench's own count, and 686 C
 model block runs in them. The modulator runs print their CPU time only in a profile run, so their
 share of this run was not counted; the nine ran together for about 50 minutes at 87 to 89% of a
 core each.
+
+CI record of commit e91069a
+---------------------------
+
+``bash .ci/run`` on a fresh clone of commit e91069a (the benches of commit 89066ba, with the
+modulator bench's extracted option and the make targets' input checks) took 5,606 s (93.4 minutes)
+on the same machine, within the 100-minute budget, and ended SIGNOFF OPEN for gemsig and SIGNOFF
+PASS for integ1. Every figure of values.csv equals that of the run of commit 89066ba. The gemsig spec
+check took 5,361 s and its three planted faults 145 s. A niced ``make sch INTEG1=extracted`` run
+shared the machine and took about 5 CPU minutes during it, most of them after the spec check.
+
+The modulator bench now prints the CPU time of its transient. The nine modulator runs took 21,123
+CPU s (352 minutes), 2,193 to 2,479 s each, the slowest at ss. The 30 cal runs took 16,145 CPU s
+(269 minutes) of ngspice, and the model block runs of the 38 runs that reached them 848 CPU s
+(14 minutes).
