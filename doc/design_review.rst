@@ -197,7 +197,9 @@ below changed the plan where a fix is given.
      - serious
      - The modulator bench simulates integ1 on the leaves with their estimated wire loads. One
        ``make sch`` run with the extracted integ1 at ss and +0.5 FS, outside CI, is recorded.
-     - modulator bench; the recorded extracted run is still listed in signoff/pending
+     - modulator bench; ``make sch INTEG1=extracted`` at ss and +0.5 FS on commit e91069a tracked
+       within 0.49 %FS (0.20 %FS with wire loads), recorded in the datasheet; signoff/pending keeps
+       the CI bench's schematic integ1
    * - R23
      - A slip in the DAC unit's size is written once and scales all sixteen units alike, which only
        scales the first integrator's gain, so the model's SNDR hardly moves.

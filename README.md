@@ -60,9 +60,9 @@ The project's own rows:
 
 <!-- end of results -->
 
-In gemsig the ota and settle benches simulate the extracted integ1 (its layout key) with the other blocks as schematics, and signoff marks such a row schematic; signoff/integ1.toml judges settling on integ1 alone, extracted. The modulator bench simulates integ1 from its schematic on the leaves that keep their estimated wire loads, because the extracted netlist costs 36% more CPU a cycle. The rows marked model come from the real-number model (model/), whose parameters come from block runs that the same bench run makes at the same corner and draw (benches/blocks.py, doc/datasheet.md).
+In gemsig the ota and settle benches simulate the extracted integ1 (its layout key) with the other blocks as schematics, and signoff marks such a row schematic; signoff/integ1.toml judges settling on integ1 alone, extracted. The modulator bench simulates integ1 from its schematic on the leaves that keep their estimated wire loads, because the extracted netlist costs 36% more CPU a cycle, and one `make sch INTEG1=extracted` run at ss on the extracted integ1 is recorded in the datasheet beside the schematic run at the same point. The rows marked model come from the real-number model (model/), whose parameters come from block runs that the same bench run makes at the same corner and draw (benches/blocks.py, doc/datasheet.md).
 
-The offset probe places its levels at the adder output through a bench servo and judges each decision against the adder output that the comparator saw, with bins of 2 mV, so both offset limits are bin edges and a figure is the middle of its bin (1, 3 or 5 mV). In the run above the levels landed within 0.07 mV of their targets at tt and ff and within 0.86 mV at ss. The offset row misses at two comparators of 450: comparator 0 of tt seed 3 lies between 4 and 6 mV, and comparator 0 of ss seed 3 more than 5.8 mV below its threshold (the lowest level that its probe reached), beyond its reach, so that cal run stops before its model and neither offset nor sndr has a figure there (Attempts on offset, probe repair after attempt 4). Every other draw holds all fifteen comparators within 4 mV. The model's SNDR at -6 dBFS over the other 29 draws is 69.5 to 75.9 dB, above the 64 dB limit, and below the 72 dB stretch at some draws. The project's own row sndr_at_limits holds the adder, ladder and DAC units of ten draws on transistors with every other block at its specification limit.
+The offset probe places its levels at the adder output through a bench servo and judges each decision against the adder output that the comparator saw, with bins of 2 mV, so both offset limits are bin edges and a figure is the middle of its bin (1, 3 or 5 mV). In the run above the levels landed within 0.07 mV of their targets at tt and ff and within 0.86 mV at ss. The offset row misses at two comparators of 450: comparator 0 of tt seed 3 lies between 4 and 6 mV, and comparator 0 of ss seed 3 more than 5.8 mV below its threshold (the lowest level that its probe reached), beyond its reach, so that cal run stops before its model and neither offset nor sndr has a figure there (Attempts on offset, probe repair after attempt 4). Every other draw holds all fifteen comparators within 4 mV. Fitted to the 30 draws, the random gain ratio of each preamplifier's two pairs is three times its budget and the largest term of the residual offset (doc/datasheet.md, Quantizer). The model's SNDR at -6 dBFS over the other 29 draws is 69.5 to 75.9 dB, above the 64 dB limit, and below the 72 dB stretch at some draws. The project's own row sndr_at_limits holds the adder, ladder and DAC units of ten draws on transistors with every other block at its specification limit.
 
 The quantizer is the rebuilt one: a cascoded differential-difference preamplifier ahead of each StrongARM latch, trimmed on its sampled threshold nodes by banks of MIM units on two rails that the ladder switches (doc/datasheet.md). The first integrator is drawn by layout/integ1.tcl (doc/integ1_layout.md), passes Magic's DRC and netgen's LVS, and is judged on its extracted netlist by the ota and settle benches and by signoff/integ1.toml. The whole modulator converts from power-up on transistors with gemsig_ctrl in the loop through ngspice's d_cosim. gemsig_ctrl goes through the PDK's stock OpenROAD flow on sky130hd (flow/), and its logic bench runs the calibration against the model's trim-aware comparators. Four planted faults are caught in CI: a cascode bias that leaves OTA1 short of gain (ota1_gain), the adder's x1 branch drawn at 500 fF (sndr_at_limits), the SAR's bit order swapped (logic_bench) and a bottom-plate short in integ1's layout (LVS). signoff/pending lists every row that is not met, with its reason.
 

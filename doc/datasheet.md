@@ -114,18 +114,21 @@ Two rows of the specification are not met. The offset row misses at two comparat
 
 ## Whole circuit with the extracted integ1
 
-CI simulates the whole modulator with integ1 on its leaves with estimated wire loads, because the extracted integ1 costs 36% more CPU a cycle. `make sch INTEG1=extracted` runs the same bench on the extracted integ1 (benches/extracted.toml), with every other block as its schematic. It was run once at ss, 1.71 V, -40 C and +0.5 FS, beside the schematic run at the same point, both on commit 731649d and on one core each at the same time.
+CI simulates the whole modulator with integ1 on its leaves with estimated wire loads, because the extracted integ1 costs more CPU a cycle. `make sch INTEG1=extracted` runs the same bench on the extracted integ1 (benches/extracted.toml), with every other block as its schematic. The model's block runs in that bench still take integ1 on its wired leaves, so its model figure compares the model with the extracted transistors. It was run at ss, 1.71 V, -40 C and +0.5 FS on commit e91069a (`make sch CORNER=ss VDD=1.71 T=-40 VIN=0.5 INTEG1=extracted`). The schematic figures come from `make sch CORNER=ss VDD=1.71 T=-40 VIN=0.5` with the benches and netlists of commit 731649d, which are those of commit e91069a for the schematic.
 
 | Figure | integ1 with wire loads | integ1 extracted |
 |---|---|---|
 | Averaged output code (128 cycles) | 11.516 | 11.539 |
 | Mean output | +0.50195 FS | +0.50488 FS |
-| Tracking error | 0.195 %FS | 0.488 %FS |
+| Tracking error (limit 1 %FS) | 0.195 %FS | 0.488 %FS |
+| Model against transistors (limit 0.5 %FS) | 0.195 %FS | 0.488 %FS |
 | Calibration | 22 cycles | 22 cycles |
 | Power from VDD | 1.350 mW | 1.433 mW |
-| CPU time of the transient | 2,904 s | 3,778 s (total of the make sch run) |
+| CPU time of the transient | 2,904 s | 2,729 s |
 
-The extracted run on commit 731649d finished its transient but stopped in the model's block runs (doc/failures/extracted_block_runs.md), so its figures above were read from its stored transient by the bench's own measure function, and it printed no model figure. The rerun after the fix is recorded in signoff/pending until it has been made.
+The extracted integ1 moves the mean by 0.0029 FS, three codes more over the 128 cycles, and adds 83 uW (6%) from VDD, which was not traced further. Both runs meet the tracking limit at this point, and the extracted one uses 98% of the agreement limit, because the model's mean is exact and the whole gap is the transistors' own error.
+
+The CPU times depend on what else the machine runs. The extracted run above shared the machine with a whole CI run at low priority. An earlier extracted run with the benches of commit 731649d, made at the same time as the schematic run and under the same load, took 3,778 CPU s against 2,922 (1.29 times). It gave the same figures, but stopped in the model's block runs before printing them (doc/failures/extracted_block_runs.md). In CI the schematic run at this point took 2,478 CPU s.
 
 ## Main curves
 

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The first `make sch CORNER=ss VDD=1.71 T=-40 VIN=0.5 INTEG1=extracted` run, on commit 731649d,
+The first `make sch CORNER=ss VDD=1.71 T=-40 VIN=0.5 INTEG1=extracted` run, with the benches of commit 731649d,
 finished its transient in 3,778 CPU s and then stopped in the model's block runs with
 'no such device or model name m.xi1.xota.xm3.msky130_fd_pr__pfet_01v8', so it printed no figure.
 
@@ -20,3 +20,4 @@ integ1 for the block runs, which then take integ1 on its leaves with wire loads,
 model's parameters therefore come from the schematic, and the transient from the extracted layout.
 tests/test_modulator.py checks the copy. A run of the block runs alone on the stored netlist of the
 failed run gave the same parameters as the block runs of `make model` at ss (doc/model_record.md).
+The rerun on commit e91069a printed every figure (datasheet, Whole circuit with the extracted integ1).
